@@ -1,0 +1,77 @@
+# ------------------------------------------------------------------------------
+# Makefile   meadow-tally build, benches and CI
+# ------------------------------------------------------------------------------
+
+export PDK_ROOT ?= /opt/pdk
+export PDK      := ihp-sg13g2
+export TMPDIR   := /tmp
+
+PYTHON   ?= python3
+CONFIG   := signoff/meadow_tally.toml
+CORNER   ?= tt_1v20_27c
+KIT_CELLS := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
+XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
+XSCHEM   := xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory'
+
+SCHEMATICS := $(wildcard cells/*.sch)
+NETLISTS   := $(patsubst cells/%.sch,build/netlists/%.spice,$(SCHEMATICS))
+RTL        := rtl/dither.sv rtl/dwa.sv rtl/ci_release.sv rtl/mod_logic.sv
+
+.PHONY: all setup netlists logic test dc signoff ci overload pd-exit count clean
+
+# ------------------------------------------------------------------------------
+# Build
+# ------------------------------------------------------------------------------
+
+all: setup netlists logic
+
+setup: build/.setup
+
+build/.setup: requirements.txt
+	@mkdir -p $(@D)
+	$(PYTHON) -m pip install -q --disable-pip-version-check -r requirements.txt
+	@touch $@
+
+netlists: $(NETLISTS)
+
+build/netlists/%.spice: cells/%.sch
+	@mkdir -p $(@D) $(HOME)/.xschem
+	$(XSCHEM) -o $(@D) -N $(@F) $<
+
+logic: build/logic/mod_logic.spice
+
+build/logic/mod_logic.v: $(RTL) scripts/synth_logic.tcl
+	@mkdir -p $(@D)
+	LOGIC_OUT=$(@D) yosys -q -l $(@D)/synth.log -c scripts/synth_logic.tcl
+
+build/logic/mod_logic.spice: build/logic/mod_logic.v scripts/netlist_to_spice.py
+	$(PYTHON) scripts/netlist_to_spice.py $< $(KIT_CELLS) $@
+
+# ------------------------------------------------------------------------------
+# Tests and benches
+# ------------------------------------------------------------------------------
+
+test: all
+	$(PYTHON) -m pytest -q tests
+
+dc: all
+	signoff sim $(CONFIG) dc_pos dc_neg --corner $(CORNER) --samples 0 -j 2
+
+signoff: all
+	signoff run $(CONFIG) -j $(shell nproc)
+
+ci: test signoff
+
+# runs outside CI, results recorded in doc/
+overload: all
+	signoff sim $(CONFIG) overload --corner $(CORNER)
+
+pd-exit: all
+	signoff sim $(CONFIG) pd_exit --corner $(CORNER)
+
+count: all
+	$(PYTHON) scripts/count_devices.py meadow_tally build/netlists/*.spice spice/*.spice \
+	  build/logic/mod_logic.spice $(KIT_CELLS)
+
+clean:
+	rm -rf build spec

@@ -1,0 +1,80 @@
+* integrator_wake.sp   integrator common mode after wake and reset release
+* ------------------------------------------------------------------------------
+
+.include spice/integrator.spice
+
+* ------------------------------------------------------------------------------
+* Supplies and references
+* ------------------------------------------------------------------------------
+
+vdd    vdd0  0     {vdd}
+rdd    vdd0  vdd   1
+
+vcm    cm0   0     {vdd/2}
+rcm    cm0   cm    20
+ccm    cm    0     1n
+vcmi   cmi0  0     0.3
+rcmi   cmi0  cmi   20
+ccmi   cmi   0     1n
+vrefp  rp0   0     {vdd/2+0.2}
+rrefp  rp0   rp    20
+crefp  rp    0     1n
+vrefn  rn0   0     {vdd/2-0.2}
+rrefn  rn0   rn    20
+crefn  rn    0     1n
+
+* ------------------------------------------------------------------------------
+* Bias, power-down and reset
+* ------------------------------------------------------------------------------
+
+* Bench bias: 10 uA into the NB and PB diodes of the bias block. Both currents
+* start at zero and ramp up with PD low, as the bias block does at wake.
+inb    vdd   nb    pulse(0 10u 0 10n 10n 1 2)
+xnb    nb    nb    0     0     sg13_lv_nmos w=2u l=1u ng=1 m=1
+ipb    pb    0     pulse(0 10u 0 10n 10n 1 2)
+xpb    pb    pb    vdd   vdd   sg13_lv_pmos w=4u l=1u ng=1 m=1
+
+vpd    pd0   0     pulse({vdd} 0 0 200p 200p 1 2)
+rpd    pd0   pd    1k
+vrst   rst0  0     pulse({vdd} 0 125n 200p 200p 1 2)
+rrst   rst0  rst   1k
+
+* ------------------------------------------------------------------------------
+* Phases
+* ------------------------------------------------------------------------------
+
+vph1   ph1s  0     pulse(0 {vdd} 1.9n 200p 200p 20.8n 50n)
+xbph1  ph1   ph1s  vdd   0     sg13g2_buf_4
+vph2   ph2s  0     pulse(0 {vdd} 26.9n 200p 200p 20.8n 50n)
+xbph2  ph2   ph2s  vdd   0     sg13g2_buf_4
+
+* ------------------------------------------------------------------------------
+* Integrator and its loads
+* ------------------------------------------------------------------------------
+
+xint   sump  sumn  outp  outn  cm  cmi  ph1  ph2  rst  nb  pb  pd  vdd  0  integrator
+
+* Cs and DAC2, 24 units each a side, bottom plates held at the references
+xcsp   sump  rp    cap_cmim w=5.16u l=5.16u m=24
+xdap   sump  rn    cap_cmim w=5.16u l=5.16u m=24
+xcsn   sumn  rn    cap_cmim w=5.16u l=5.16u m=24
+xdan   sumn  rp    cap_cmim w=5.16u l=5.16u m=24
+xpsp   sump  0     cparasitic c=100f
+xpsn   sumn  0     cparasitic c=100f
+xpop   outp  0     cparasitic c=50f
+xpon   outn  0     cparasitic c=50f
+
+* ------------------------------------------------------------------------------
+* Output common mode at release and one cycle later
+* ------------------------------------------------------------------------------
+
+.control
+save outp outn sump sumn cm cmi
+tran 0.1n 200n 0 0.1n
+let vocm = 1000*((v(outp) + v(outn))/2 - v(cm))
+let vscm = 1000*((v(sump) + v(sumn))/2 - v(cmi))
+meas tran vocm_release_mv find vocm at=124.5n
+meas tran vocm_wake_mv find vocm at=175n
+meas tran vscm_wake_mv find vscm at=175n
+.endc
+.end

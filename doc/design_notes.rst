@@ -1,0 +1,129 @@
+.. ----------------------------------------------------------------------------
+.. design_notes.rst   design failures met, with cause and fix
+.. ----------------------------------------------------------------------------
+
+===========================
+meadow-tally design notes
+===========================
+
+Each entry is a failure met while the first transistor-level cut was built, with its cause and its fix. Figures
+name the bench and corner that gave them; all come from schematic runs.
+
+1 Front end
+===========
+
+1.1 Floating switched-capacitor nodes
+   Cause: with every phase low, the top plates and bootstrap capacitors have no DC path, and the transient
+   operating point failed at ss. Fix: ``rshunt=1e12`` in the simulator options (1 pA/V, far below any signal
+   current).
+
+1.2 Comparator kickback into the input
+   Cause: the StrongARM tail kick pulled INP about 240 mV down but the ladder taps much less, so the comparators
+   decided on the references alone. Fix: 20 kOhm and 80 fF in front of every comparator gate.
+
+1.3 Ladder recovery
+   Cause: taps moved 40 mV after each decision and had not recovered within 50 ns with 4 kOhm segments. Fix:
+   216 Ohm segments (about 29 uA through the ladder).
+
+1.4 Ladder power-down switch
+   Cause: a PMOS switch at VREFP had little gate drive and body effect (about 0.7 kOhm), losing 6 % of the span
+   and shifting taps by 9 mV. Fix: one 40 um NMOS switch at the VREFN end.
+
+1.5 SR latch hysteresis
+   Cause: a NAND latch driven directly by the StrongARM outputs loaded them according to its held state, about
+   8 mV of hysteresis. Fix: equal inverters and a NOR latch.
+
+1.6 One-sided dither
+   Cause: moving only the positive reference by d shifts the reference pair's common mode by d/2, and the outer
+   thresholds were about 20 mV off. Fix: both references move by d/2 in opposite directions, which needs 6.25 mV
+   segments (a 64-segment ladder) and a second tap mux a comparator.
+
+1.7 Latch at mid-rail under PD
+   Cause: the NOR latch sat balanced at VDD/2 in the operating point and drew 130 uA a comparator under PD. Fix:
+   PD clears Q.
+
+1.8 Floating resistor body
+   Cause: rppd with ``body=sub!`` left a floating net inside the subcircuit and a singular matrix. Fix: body tied
+   to VSS (ladder and bias).
+
+2 Integrator
+============
+
+2.1 Weak input pair
+   Cause: a 30u/1.2u PMOS pair gave a gm/Id of only 8.5. Fix: 64u/0.5u, later 128u/0.5u for flicker noise.
+
+2.2 Cascode bias headroom
+   Cause: a single-diode VCP and VCN let the PMOS cascodes fall into triode and, at ff and 125 C, the fold node rise
+   from 0.38 to 0.51 V, pushing the input pair near triode. Fix: cascode replica on a triode device for both.
+
+2.3 Sink gate capacitance at wake
+   Cause: 67u/6u sinks fed by a 10 uA replica put about 6 pF on their gates, so the fold node sat at 1.19 V when
+   CIRST fell. Fix: 44.8u/4u sinks and a 20 uA replica.
+
+2.4 Sinks that do not track the tail
+   Cause: a 170 uA tail with unchanged sinks made the CMFB starve the cascode branch (80 to 100 mV common-mode
+   error). Fix: sinks scaled with the tail.
+
+2.5 Input pair in triode at ff
+   Cause: raising VCN for sink headroom pushed the pair, whose inputs sit at VCMI, into triode at ff, and the gain
+   fell to 43 dB. Fix: reverted.
+
+2.6 CMFB replica error
+   Cause: a mismatch between sink replica and sinks gave +34 mV of output common-mode error. Fix: replica sizes
+   trimmed (MDN 7.3u, MDR 9.5u/2u).
+
+2.7 Slow common-mode loop after larger sources
+   Cause: quadrupling the source gate area shrank the CMFB divider ratio. Fix: CMFB capacitors doubled to two
+   units each.
+
+2.8 Wake switches at mid-rail
+   Cause: PD pulled the CMFB control node to VDD, so the output common mode started near 0.1 V after wake, and a
+   minimum-size gate to CMREF barely conducted at ss and -40 C (-330 mV error). Fix: CMC held at CMREF and the
+   outputs at VCM while CIRST is high, through 8u/8u transmission gates. The error one cycle after release is
+   still 20 mV at ss_1v08_m40c (integrator_wake bench).
+
+2.9 Phase margin in phi1
+   Cause: the larger input pair cut the phi1 margin and the phi2 bandwidth. Fix: 20 fF across the outputs and
+   smaller sinks.
+
+3 VCO core and bias
+===================
+
+3.1 Concave ring characteristic
+   Cause: the current-fed ring's frequency goes as about I^0.6, so a linear degenerated pair alone gave 3.8 to
+   5.8 % nonlinearity. Fix: a 1:4 pair in weak inversion takes most of the slope, and its exponential lower half
+   cancels the ring's curvature (0.50 % at tt_1v20_27c). Its slope goes as 1/T, which leaves Kv at +34 % at
+   ss_1v08_m40c and -32 % at ff_1v32_125c.
+
+3.2 Ceiling that did not stop the ring
+   Cause: the first ceiling subtracted its excess at the ring supply with an NMOS that left saturation at low
+   ring voltage (1.2 MHz at -75 mV). Fix: min() formed in mirrors, ring supply fed from one PMOS.
+
+3.3 Mirror error in the beta multiplier
+   Cause: channel-length modulation put the PB copy 21 % low. Fix: long-L core mirror and a separate PB diode
+   branch.
+
+3.4 Newton stall at a sampler edge
+   Cause: at reltol 1e-4 the VCO with the sampler as load stopped after 0.5 to 0.8 us with 'timestep too small'
+   at node vdd, with or without rshunt, decoupling or gmin changes. Fix: reltol 1e-3 in the decks that run the
+   sampler (vco, wake, dc_pos, dc_neg, idle).
+
+4 Clock, logic and top level
+============================
+
+4.1 Node names that differ only in case
+   Cause: the clock generator named internal nets clks and clkc beside its ports CLKS and CLKC, and ngspice,
+   which ignores case, shorted each driver's input to its output. Fix: internal nets renamed.
+
+4.2 Operating point of the delay line at ss and -40 C
+   Cause: the transient operating point of the clock generator failed to converge at ss_1v08_m40c, and any small
+   change moved the failure. Fix: ``rshunt=1e12``, as for the front end.
+
+4.3 Mapped logic too large
+   Cause: a population count and a modulo-7 index in the rotator mapped to 158 cells. Fix: thermometer-to-binary
+   decode and an explicit three-stage rotation, 58 cells. A bubble in the flash code is then applied as it stands
+   but counted by its top edge.
+
+4.4 Time step of the whole-modulator run
+   Cause: a print step of 100 ps also capped the time step at 100 ps, and the sparse solver's factorisation took
+   half the run. Fix: a 1 ns print step and KLU.

@@ -1,0 +1,149 @@
+.. ----------------------------------------------------------------------------
+.. design_review.rst   findings against the plan and where each is covered
+.. ----------------------------------------------------------------------------
+
+=====================================
+meadow-tally design review findings
+=====================================
+
+1 Findings of the first review
+==============================
+
+The plan was reviewed against the specification before any circuit was drawn. Each finding below was worked as a
+concrete failing case, and the plan was changed. The last column names the bench, row or run that covers the
+finding in this project, and says so plainly where that part is not built yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 9 30 27
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix or reason
+     - Covered by
+   * - 1
+     - A -3 dBFS tone at 2.6 to 16 kHz. The 3-bit flash error of a slow tone is in-band distortion, and a loop gain
+       of 0.75 or 1.35 or an OTA gain of 46 dB leaks it to 61 to 72 dB SNDR.
+     - serious
+     - Flash thresholds dithered by a 2-bit counter in quarter-LSB steps, not subtracted, because y1 is the applied
+       code. OTA gain target of 60 dB. Loop gain held within 0.8 to 1.25 by setting f0 and Kv from one current.
+     - sndr rows on the model at three tones and every corner: not built yet (listed in signoff/pending). The
+       dither counter is in rtl/dither.sv and the tap mux in the flash.
+   * - 2
+     - PD high at 1.32 V, 125 C, ff with CLK running. DWA flops on the raw clock draw about 0.4 uA each, and the
+       power-down current reaches about 3 uA.
+     - serious
+     - An sg13g2_lgcp_1 gate at the CLK pin stops every internal clock under PD. The DWA pointer and dither
+       counter are reset under PD.
+     - pd_current row (idle bench, whole modulator started in PD with CLK running). The planted fault that clocks
+       the DWA from the ungated CLK is not built yet (listed).
+   * - 3
+     - Whole-modulator runs of about 2,200 transistors at about 300 steps a cycle cost 30 CPU-min each, and CI
+       would not fit 120 minutes on two cores.
+     - serious
+     - CI budget of 200 CPU-min, 12 CPU-min a run as the target, mismatch runs of two samples, and model agreement
+       computed inside the DC commands.
+     - Steps a cycle and CPU minutes printed by every dc_pos and dc_neg run (steps_per_cycle, cpu_min), recorded in
+       the README.
+   * - 4
+     - Thermal noise. Phase-1 reset of Cs, DAC2 and parasitics, the phase-2 switches and the OTA add to about
+       5.7 kT/Cs, twice the first budget line.
+     - moderate
+     - Cs raised to 24 cells (0.96 pF a side). Noise line 7.3e-10 V^2 at 125 C.
+     - sampling_cap row (frontend.cs_pf). The .noise estimate in the model bench is not built yet (listed).
+   * - 5
+     - The integrator output carries the VCO quantization step too. With a wide f0 spread the VCO leaves its
+       +/-50 mV window, a count above 8 folds, the feedback reverses and the loop latches, and PD does not clear it.
+     - serious
+     - DAC2 units equal to DAC1 units, Kv of about 70 MHz/V, f0 within 10 % from one reference current, a V-to-I
+       ceiling below fs/2, and Ci shorted under PD and for 2 cycles after wake.
+     - vco bench (f0_mhz, kv_mhz_per_v, op_mv and fmax_mhz at every corner). Overload and PD-exit runs on
+       transistors at typical (make overload, make pd-exit), recorded in the design notes. The phase-parity fold
+       in the model is not built yet (listed).
+   * - 6
+     - At 1.08 V, -40 C, ss a transmission gate to VCM has both devices below threshold, so DAC2 does not return in
+       phi1 and its weight against DAC1 drifts. A 1 % weight error leaks the flash error unshaped.
+     - serious
+     - No VCM switch in the front end. Bottom plates go to VREFP or VREFN only. DAC1 and DAC2 units, switches and
+       drivers are one cell.
+     - frontend bench prints dac_ratio at every corner. Its use in the model is not built yet (listed).
+   * - 7
+     - Start-up device removed. A 10 us ramp starts the beta multiplier by displacement current, so the start-up
+       row passes, while after PD release nothing starts it and wake reads 0 us.
+     - serious
+     - The wake bench starts from the PD-high state with every mirror load, its script fails when the final
+       current is under 1 uA or the VCO count lies outside 2 to 6, and the start-up bench adds a 1 ms ramp.
+     - wake and bias_startup rows. The planted fault that removes the start-up device is not built yet (listed).
+   * - 8
+     - In phi1 and the gaps the feedback factor is 0.95 with a lighter load, so the crossover is about 3.6 times
+       higher than in phi2 and the phase margin falls to 25 to 33 degrees while a phi2-only bench passes.
+     - moderate
+     - The OTA bench measures both loops in both phase networks and prints each margin.
+     - ota_phase_margin and ota_cm_phase_margin rows, one value a phase.
+   * - 9
+     - An offset bench in unity feedback puts the PMOS pair at VCM instead of VCMI, and measures a tail current and
+       gm that the integrator never has.
+     - moderate
+     - Offset measured with the inputs at VCMI and the outputs at VCM.
+     - ota_offset row, 30 samples.
+
+2 Cases of the second review
+============================
+
+A second reading of the plan and the specification gave the five cases below. Each was checked with the
+shortest run that shows it, at one block and one corner where that serves. The table gives the outcome and where
+the case is covered.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 9 30 27
+
+   * - No.
+     - Failing case
+     - Outcome
+     - Fix or reason
+     - Covered by
+   * - 1
+     - The V-to-I ceiling of 9 MHz sits only 4 MHz above f0. A pair that saturates there cannot give 70 MHz/V and
+       stay within 1 % of a straight line at +50 mV, where it is almost fully steered, and with f0 and Kv at the
+       top of their spread +50 mV asks for more than the ceiling.
+     - held, still open
+     - The ring current is min(I_lin, I_max), formed in mirrors, and a weak-inversion expansion pair straightens
+       the curve at tt (0.50 %, ceiling 8.93 MHz, f(+50 mV) 8.48 MHz). At ss_1v08_m40c the ceiling is 9.26 MHz and
+       the nonlinearity 9.3 %. Sixteen phases with Kv of 35 MHz/V would add 16 flip-flops and 8 XOR gates (about
+       590 transistors) to a netlist that is already over its 2,200-transistor budget, so that fix is not taken
+       yet.
+     - vco bench at every corner (inl_pct, fmax_mhz); the vco_linearity row is listed in signoff/pending.
+   * - 2
+     - The DWA pointer advanced at the rise of phi2 while SEL is combinational, so the transfer used a rotated
+       selection and unit 0 was used twice in every pair of cycles at 0 V input. DAC1 mismatch was then not
+       shaped, and no row saw it.
+     - held, fixed in the logic
+     - The pointer now advances at the fall of phi2 and the dither counter at its rise (rtl/dwa.sv,
+       rtl/dither.sv). DAC1 unit mismatch and the real SEL sequence in the model are not built yet.
+     - dc_pos and dc_neg on transistors; the model rows are listed in signoff/pending.
+   * - 3
+     - A ring current from the beta multiplier rises with absolute temperature, so f0 leaves +/-10 % at 125 C and
+       low supply, and the wake check still accepts the count.
+     - held, partly fixed
+     - The VCO current is (VREFP - VREFN) across an 80 kOhm rppd, and the ring is fed from its own supply node,
+       so its swing is set by the current. f0 is 4.98, 4.46 and 5.14 MHz at tt, ss and ff, which leaves ss 0.8 %
+       outside the window. The slope of the expansion pair still goes as 1/T, so Kv moves by +34 % and -32 %. The
+       bench prints f0 but does not yet fail on it.
+     - vco bench (f0_mhz, kv_mhz_per_v, op_mv); listed in signoff/pending as review:f0_window.
+   * - 4
+     - The top plates are reset to VCMI, so OTA flicker noise is not cancelled and reaches the output multiplied
+       by about 2, and the budget had no line for it.
+     - held, fixed in the OTA
+     - The input pair, sources and sinks were enlarged until the input-referred noise from 10 Hz to 100 kHz is
+       12.0 to 15.9 uV rms at the three corners, under the 17 uV that the remaining budget allows. The model's
+       noise is not built yet.
+     - ota bench (noise_uv, an estimate from .noise); the model rows are listed in signoff/pending.
+   * - 5
+     - With every DAC2 plate at VREFN in phi1, DAC2 lifts the summing-node common mode about 87 mV above VCMI,
+       where no OTA bench tested the pair.
+     - held, fixed in the front end
+     - In phi1 half of each side's DAC2 units sit at VREFP and half at VREFN, the same on both sides, so each
+       unit pair has one plate at each reference in both phases. Every OTA bench runs at VCMI.
+     - frontend bench; dc_pos and dc_neg print the summing-node common mode against VCMI (sum_cm_mv).

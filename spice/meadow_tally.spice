@@ -1,0 +1,40 @@
+* ------------------------------------------------------------------------------
+* meadow_tally.spice   modulator macro, top level
+* ------------------------------------------------------------------------------
+
+.include clkgen.spice
+.include frontend.spice
+.include flash.spice
+.include integrator.spice
+.include vco_core.spice
+.include sampler.spice
+.include ../build/logic/mod_logic.spice
+
+.subckt meadow_tally VDD VSS INP INN VREFP VREFN VCM CLK PD
++ THERM0 THERM1 THERM2 THERM3 THERM4 THERM5 THERM6
++ CODE0 CODE1 CODE2 CODE3 CODE4 CODE5 CODE6 CODE7
+
+* supply decoupling, 2.4 pF
+xdecap     VDD VSS cap_cmim w=20u l=20u m=4
+
+* clocks and bias
+xclock     CLK PD PHI1 PHI1E PHI2 PHI2E CLKC CLKS VDD VSS clkgen
+xbias      PD NB PB VCMI VDD VSS bias
+
+* stage 1: sampling, flash, DWA
+xfront     INP INN VREFP VREFN VCMI PHI1 PHI1E PHI2 PHI2E
++          SEL0 SEL1 SEL2 SEL3 SEL4 SEL5 SEL6
++          CODE0 CODE1 CODE2 CODE3 CODE4 CODE5 CODE6 CODE7
++          SUMP SUMN PD VDD VSS frontend
+xflash     INP INN VREFP VREFN CLKC DITH0 DITH1 PD
++          THERM0 THERM1 THERM2 THERM3 THERM4 THERM5 THERM6 VDD VSS flash
+xlogic     PHI2 PD THERM0 THERM1 THERM2 THERM3 THERM4 THERM5 THERM6
++          SEL0 SEL1 SEL2 SEL3 SEL4 SEL5 SEL6 DITH0 DITH1 CIRST VDD VSS mod_logic
+
+* stage 2: integrator and VCO quantizer
+xintegrate SUMP SUMN OUTP OUTN VCM VCMI PHI1 PHI2 CIRST NB PB PD VDD VSS integrator
+xvco       OUTP OUTN VREFP VREFN NB PB PD PH0 PH1 PH2 PH3 PH4 PH5 PH6 PH7 VDD VSS vco_core
+xsample    CLKS PH0 PH1 PH2 PH3 PH4 PH5 PH6 PH7 PD
++          CODE0 CODE1 CODE2 CODE3 CODE4 CODE5 CODE6 CODE7 VDD VSS sampler
+
+.ends meadow_tally
