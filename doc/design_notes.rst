@@ -46,6 +46,16 @@ name the bench and corner that gave them; all come from schematic runs.
    Cause: rppd with ``body=sub!`` left a floating net inside the subcircuit and a singular matrix. Fix: body tied
    to VSS (ladder and bias).
 
+1.9 Operating point of the front-end bench at ss
+   Cause: with the real clock generator and integrator in the bench, the operating point at ss_1v08_m40c failed
+   with every node at NaN. Fix: the bench ramps VDD and PD up from 0 V over 2 ns, so the operating point is taken
+   with everything off.
+
+1.10 DAC weight read through a drifting integrator
+   Cause: after CIRST falls each transfer drifted by 0.4 % (tt) to 0.9 % (ss) over the test cycles, which read as
+   a 0.19 % DAC2-to-DAC1 weight error at ss. Fix: a null cycle (one DAC1 unit up, one DAC2 unit down) measures the
+   difference directly.
+
 2 Integrator
 ============
 
@@ -127,3 +137,18 @@ name the bench and corner that gave them; all come from schematic runs.
 4.4 Time step of the whole-modulator run
    Cause: a print step of 100 ps also capped the time step at 100 ps, and the sparse solver's factorisation took
    half the run. Fix: a 1 ns print step and KLU.
+
+4.5 Time steps spent in the delay line
+   Cause: a histogram of the accepted time points of a whole-modulator run at tt_1v20_27c put 218 of 262 points a
+   cycle in the 6 to 8 ns after each CLK edge, where the edge ripples through eleven delay cells of four stages
+   each, and through the blocks that each phase starts. Fix: the last 2.9 ns of the line are one rppd-cap_cmim RC
+   and two inverters, and the clock generator drops from 172 to 112 MOS. The gaps are 4.0 ns at tt, 5.5 ns at ss
+   and 3.2 ns at ff (clock generator alone at the three corners). A profile run over 3.6 cycles then gave 235
+   accepted points a cycle, but more rejected points and iterations, so the CPU time a cycle did not fall (59
+   against 56 CPU-s).
+
+4.6 Supply resistance and Newton stalls
+   Cause: with VDD behind 1 Ohm, runs that hold the sampler stopped with 'timestep too small' at node vdd, and
+   the time of the stop moved with any change to the deck. Fix, partial: VDD behind 0.1 Ohm lets the VCO and wake
+   benches run at tt and ff. Runs at ss and the whole-modulator run at tt still stop (the latter at 0.50 us), so
+   the cause is open and listed in signoff/pending.

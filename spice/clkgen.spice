@@ -15,14 +15,13 @@ xg0       g0    gclk        VDD VSS sg13g2_buf_2
 xd1       d1    g0          VDD VSS sg13g2_dlygate4sd2_1
 xd2       g1    d1          VDD VSS sg13g2_dlygate4sd3_1
 xd3       dc    g1          VDD VSS sg13g2_dlygate4sd3_1
-xd4       d4    dc          VDD VSS sg13g2_dlygate4sd3_1
-xd5       d5    d4          VDD VSS sg13g2_dlygate4sd3_1
-xd6       d6    d5          VDD VSS sg13g2_dlygate4sd3_1
-xd7       d7    d6          VDD VSS sg13g2_dlygate4sd3_1
-xd8       d8    d7          VDD VSS sg13g2_dlygate4sd3_1
-xd9       d9    d8          VDD VSS sg13g2_dlygate4sd3_1
-xd10      d10   d9          VDD VSS sg13g2_dlygate4sd3_1
-xd11      dl    d10         VDD VSS sg13g2_dlygate4sd3_1
+
+* The last 2.9 ns come from one RC and two inverters rather than eight more delay cells: each cell's edge
+* ripples through four stages, and those ripples set most of the simulator's time steps in a cycle.
+xrdelay   dc    dr    VSS  rppd w=0.5u l=54u m=1 b=0
+xcdelay   dr    VSS        cap_cmim w=10u l=10u m=1
+xdi1      dri   dr          VDD VSS sg13g2_inv_1
+xdi2      dl    dri         VDD VSS sg13g2_inv_1
 
 * phase 1, early edge first
 xp1e      p1e   g0    dl    VDD VSS sg13g2_and2_1
