@@ -64,13 +64,14 @@ xload6   load6    code6  vdd 0 sg13g2_inv_1
 xload7   load7    code7  vdd 0 sg13g2_inv_1
 
 * KLU for the sampler's large matrix. At reltol 1e-4 Newton stalled at a sampler edge after 0.5 to 0.8 us
-* ('timestep too small' at node vdd); 1e-3 runs through.
+* ('timestep too small' at node vdd); 1e-3 goes further. The 0.25 ns largest step keeps the level restorers'
+* flips inside a step: the OSDI models have no voltage limiting, and an iterate across a flip ran away to NaN.
 .option klu reltol=1e-3
 .control
 set num_threads=1
 set wr_singlescale
 save vinp vinn ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7
-tran 1n 3185n
+tran 1n 3185n 0 0.25n
 rusage totiter accept
 wrdata vco_phases.txt v(vinp)-v(vinn) v(ph0) v(ph1) v(ph2) v(ph3) v(ph4) v(ph5) v(ph6) v(ph7)
 .endc

@@ -114,9 +114,14 @@ name the bench and corner that gave them; all come from schematic runs.
    branch.
 
 3.4 Newton stall at a sampler edge
-   Cause: at reltol 1e-4 the VCO with the sampler as load stopped after 0.5 to 0.8 us with 'timestep too small'
-   at node vdd, with or without rshunt, decoupling or gmin changes. Fix: reltol 1e-3 in the decks that run the
-   sampler (vco, wake, dc_pos, dc_neg, idle).
+   Cause: the VCO with the sampler as load stopped with 'timestep too small' at node vdd, at reltol 1e-4 after
+   0.5 to 0.8 us. With ngspice's debug output the stop is a Newton iterate that has become NaN after running
+   away (rppd models report voltages beyond their limit first), and every retry starts again from it. It needs
+   the sampler on a soft supply, and it falls at a VCO phase edge on a 1 ns step. rshunt, cshunt, gmin, itl4,
+   maxord, a 1 nF capacitor on vdd, KLU or not, and keepers on the restorer's floating node did not cure it.
+   Fix: reltol 1e-3, VDD behind 0.1 Ohm and a largest step of 0.25 ns in the vco and wake benches, which then run
+   to the end at the three corners, at about twice the CPU time a cycle. The whole-modulator run still stops
+   (section 4.6).
 
 4 Clock, logic and top level
 ============================
