@@ -123,6 +123,11 @@ name the bench and corner that gave them; all come from schematic runs.
    to the end at the three corners, at about twice the CPU time a cycle. The whole-modulator run still stops
    (section 4.6).
 
+3.5 Junctions driven forward, open
+   Seen while chasing 3.4, none of them its cure: in vco_stage the restorer node X goes 0.25 V below VSS at every
+   flip at tt, because it floats once OP falls while T drops about 0.6 V; in the bias cell node SU reaches
+   -0.43 V when PD falls, kicked through the gates of MP3 and MN5. Both are open.
+
 4 Clock, logic and top level
 ============================
 

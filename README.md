@@ -28,37 +28,41 @@ are listed in signoff/pending with their reasons.
 
 | Row (limit) | tt_1v20_27c | ss_1v08_m40c | ff_1v32_125c | Bench | Run | Status |
 |---|---|---|---|---|---|---|
-| dc_pos_typical, dc_pos (within +/-1 % of span) | stopped at 0.50 us | not run | not run | dc_pos | R5 | pending |
-| dc_neg_typical, dc_neg (within +/-1 % of span) | not finished | not run | not run | dc_neg | R5 | pending |
-| power (at most 1.2 mW, tt) | not measured | | | dc_pos | R5 | pending |
-| pd_current (at most 2 uA, ff) | | | 7.90 uA | idle | R4 | missed, pending |
-| sampling_cap (at least 0.5 pF) | 0.998 pF | 1.097 pF | 0.906 pF | frontend | R1 | met |
-| input_switch (at most 0.01 %) | 4.9e-5 % | 8.4e-4 % | 7.6e-4 % | frontend | R1 | met |
-| ota_gain (at least 46 dB) | 56.4 dB | 57.6 dB | 52.3 dB | ota | R2 | met |
-| ota_phase_margin (at least 60 deg, phi1 and phi2) | 66.0, 82.8 | 66.0, 82.0 | 66.1, 81.9 | ota | R2 | met |
-| ota_cm_phase_margin (at least 60 deg, phi1 and phi2) | 88.3, 88.9 | 75.7, 86.0 | 88.8, 92.0 | ota | R2 | met |
-| ota_offset (sigma at most 1 mV, 30 samples) | 0.73 mV (5 samples) | | | ota_offset | R2 | 30 samples in CI |
-| vco_linearity (at most 1 %) | 7.27 % | stopped | 0.74 % | vco | R3 | missed, pending |
-| wake (at most 1 us) | 0.493 us | stopped | 0.433 us | wake | R3 | pending (ss) |
-| bias_startup (at least 1 uA, 10 us and 1 ms ramps) | 11.87, 11.87 uA | 7.44, 7.44 uA | 19.49, 19.49 uA | startup | R2 | met |
+| dc_pos_typical, dc_pos (within +/-1 % of span) | stopped at 0.49 us | stopped at 0.14 us | stopped at 0.29 us | dc_pos | CI | pending |
+| dc_neg_typical, dc_neg (within +/-1 % of span) | stopped at 0.24 us; 1.9 us in R5 | stopped at 0.12 us | stopped | dc_neg | CI, R5 | pending |
+| dc_pos_mismatch, dc_neg_mismatch (2 samples) | stopped at 0.14 to 0.34 us | | | dc_pos, dc_neg | CI | pending |
+| power (at most 1.2 mW, tt) | not measured | | | dc_pos | CI | pending |
+| pd_current (at most 2 uA, ff) | | | 7.56 uA | idle | CI | missed, pending |
+| sampling_cap (at least 0.5 pF) | 0.998 pF | 1.097 pF | 0.906 pF | frontend | CI | met |
+| input_switch (at most 0.01 %) | 4.9e-5 % | 8.4e-4 % | 7.6e-4 % | frontend | CI | met |
+| ota_gain (at least 46 dB) | 56.4 dB | 57.6 dB | 52.3 dB | ota | CI | met |
+| ota_phase_margin (at least 60 deg, phi1 and phi2) | 66.0, 82.8 | 66.0, 82.0 | 66.1, 81.9 | ota | CI | met |
+| ota_cm_phase_margin (at least 60 deg, phi1 and phi2) | 88.3, 88.9 | 75.7, 86.0 | 88.8, 92.0 | ota | CI | met |
+| ota_offset (sigma at most 1 mV, 30 samples) | 0.544 mV | | | ota_offset | CI | met |
+| vco_linearity (at most 1 %) | 7.18 % | stopped at 0.38 us | 0.69 % | vco | CI | missed, pending |
+| wake (at most 1 us) | 0.494 us | 0.625 us | 0.433 us | wake | CI | met |
+| bias_startup (at least 1 uA, 10 us and 1 ms ramps) | 11.87, 11.87 uA | 7.44, 7.44 uA | 19.49, 19.49 uA | startup | CI | met |
 | sndr, model_agreement, logic, flow rows | | | | | | not built, pending |
 
 Further figures of the same runs follow. They are printed by the benches but judged by no row.
 
 | Figure | tt_1v20_27c | ss_1v08_m40c | ff_1v32_125c | Bench | Run |
 |---|---|---|---|---|---|
-| DAC2-to-DAC1 unit charge ratio | 1.0001 | 1.0006 | 0.99997 | frontend | R1 |
-| OTA unity-gain frequency, phi2 network | 63.5 MHz | 70.2 MHz | 54.9 MHz | ota | R2 |
-| OTA input noise, 10 Hz to 100 kHz (estimate from .noise) | 13.6 uV | 12.0 uV | 15.9 uV | ota | R2 |
+| DAC2-to-DAC1 unit charge ratio | 1.0001 | 1.0006 | 0.99997 | frontend | CI |
+| OTA unity-gain frequency, phi2 network | 63.5 MHz | 70.2 MHz | 54.9 MHz | ota | CI |
+| OTA input noise, 10 Hz to 100 kHz (estimate from .noise) | 13.6 uV | 12.0 uV | 15.9 uV | ota | CI |
+| VCO f0 | 5.00 MHz | 4.45 MHz (wake) | 5.14 MHz | vco, wake | CI |
+| VCO Kv (fit over +/-50 mV) | 82.1 MHz/V | stopped | 48.1 MHz/V | vco | CI |
+| VCO frequency at +75 mV (ceiling) | 8.94 MHz | stopped | 8.05 MHz | vco | CI |
 | flash threshold error, worst of comparators 0 and 6 | 0.97 mV | 3.82 mV | 0.97 mV | flash | R2 |
 | flash decision time at 12.5 mV overdrive | 0.45 ns | 0.85 ns | 0.30 ns | flash | R2 |
-| VCO f0 | 4.99 MHz | stopped | 5.14 MHz | vco | R3 |
-| VCO Kv (fit over +/-50 mV) | 81.8 MHz/V | stopped | 47.7 MHz/V | vco | R3 |
-| VCO frequency at +75 mV (ceiling) | 8.96 MHz | stopped | 8.01 MHz | vco | R3 |
 
-At tt the VCO stops below about -40 mV with the sampler as load (f = 0 at -50 mV), which sets the 7.27 %. The
-runs marked 'stopped' ended with ngspice's 'timestep too small' at node vdd, a Newton stall described in the
-design notes (section 3.4) and open in signoff/pending.
+The whole modulator converts. In R5 the -half-scale run went 35 cycles before its stall, with the flash code
+alternating between 1 and 2 under the dither and the VCO count between 3 and 6; the recombined output averaged
+-4.20 LSB over cycles 11 to 35 (-0.210 V for -0.200 V, -1.25 % of span). That window is far shorter than the
+rows' 100 cycles, so the figure judges nothing. At tt the VCO stops below about -40 mV with the sampler as load
+(f = 0 at -50 mV), which sets the 7.18 %. The runs marked 'stopped' ended with ngspice's 'timestep too small' at
+node vdd, a Newton iterate gone NaN (design notes, sections 3.4 and 4.6), which is open in signoff/pending.
 
 ## 2 Running
 
@@ -115,38 +119,33 @@ The blocks and their MOS counts (make count) are listed below. The whole netlist
 
 ## 5 CPU cost
 
-The cost of a whole-modulator run was measured at tt_1v20_27c (run R5, and a profile run of the same deck after
-the delay-line change). Both stopped early with the Newton stall of design notes section 4.6, so the cost of the
-full 120 cycles is extrapolated from the cycles that ran.
+The cost of a whole-modulator run was measured from the dc runs, all of which stopped early with the Newton
+stall of design notes section 4.6, so the cost of the full 122 cycles is extrapolated from the cycles that ran.
+The table gives each corner that ran long enough to count.
 
-| Quantity | R5, before the delay-line change | profile run, after |
-|---|---|---|
-| cycles run after wake before the stall | 7.8 | 3.6 |
-| accepted time steps a cycle | 269 | 235 |
-| Newton iterations a time step, rejected steps included | 6.0 | 6.5 |
-| CPU seconds a cycle (one thread) | 56 | 59 |
-| CPU minutes for 122 cycles, extrapolated | 114 | 120 |
-| MOS in the netlist | 2,431 | 2,371 |
+| Quantity | tt_1v20_27c, dc_neg, R5 | ff_1v32_125c, dc_pos, CI | ss_1v08_m40c, CI |
+|---|---|---|---|
+| cycles run after wake before the stall | 36.3 | 3.6 | under 1 |
+| accepted time steps a cycle | 257 | 240 | not measured |
+| Newton iterations a time step, rejected steps included | 5.7 | 7.0 | not measured |
+| CPU seconds a cycle (one thread) | 54 | 81 | not measured |
+| CPU minutes for 122 cycles, extrapolated | 110 | 165 | not measured |
 
-The budget is 12 CPU-min a run and 200 CPU-min for CI. A device evaluation of the kit's PSP model costs about
-12 us a MOS and Newton iteration here, and most time steps fall in the few nanoseconds after each clock edge,
-where the clock generator, comparators, sampler, logic and DAC drivers switch in sequence. The dc benches keep a
-limit of 12 minutes, the budget, so CI stops them and lists the rows in signoff/pending. ss_1v08_m40c and
-ff_1v32_125c runs were not measured.
+R5 ran before the delay line of the clock generator was shortened (design notes, section 4.5); a profile run
+after it gave 235 accepted steps and 59 CPU-s a cycle over 3.6 cycles at tt, so the change cut steps but not time.
+The netlist holds 2,371 MOS. The budget is 12 CPU-min a run and 200 CPU-min for CI. A device evaluation of the
+kit's PSP model costs about 12 us a MOS and Newton iteration here, and most time steps fall in the few
+nanoseconds after each clock edge, where the clock generator, comparators, sampler, logic and DAC drivers switch
+in sequence. The dc benches keep a limit of 12 minutes, the budget, so CI stops them if the stall has not, and
+lists the rows in signoff/pending.
 
-CI_TOTAL
+The whole CI run (run CI below) took 19.6 minutes on 8 cores and 98 CPU-min, of which the dc runs, stopped early,
+took most.
 
 The runs named in section 1 are these.
 
 | Run | Command | What it covers |
 |---|---|---|
-| R1 | `signoff sim signoff/meadow_tally.toml frontend` at each corner | front end with the clock generator and the integrator as load |
-| R2 | `signoff sim signoff/meadow_tally.toml ota flash startup` at the three corners; ota_offset with 5 samples | integrator OTA, flash, bias start-up |
-| R3 | `signoff sim signoff/meadow_tally.toml vco wake` at the three corners | VCO core with the sampler as load, wake-up from PD |
-| R4 | `signoff sim signoff/meadow_tally.toml idle --corner ff_1v32_125c` | whole modulator in power-down, CLK running |
-| R5 | `make dc` (dc_pos and dc_neg at tt_1v20_27c, limit raised to 150 minutes) | whole modulator at +/- half scale |
-
-## 6 Documents
-
-doc/design_review.rst holds the findings of the design reviews and where each is covered, and
-doc/design_notes.rst the design failures met, with cause and fix.
+| CI | `bash .ci/run` with CI=true and an empty HOME, in a fresh clone beside a copy of the shared folder, on this machine, 2026-12-20 | every row at its corners and samples |
+| R2 | `signoff sim signoff/meadow_tally.toml flash` at the three corners | flash thresholds and decision time |
+| R5 | `make dc` with the dc limit raised to 150 minutes, before the delay-line change | whole modulator at +/- half scale, tt |
