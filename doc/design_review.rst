@@ -9,7 +9,7 @@ meadow-tally design review findings
 1 Findings of the first review
 ==============================
 
-The plan was reviewed against the specification before any circuit was drawn. Each finding below was worked as a
+Before any circuit was drawn, a design review of the plan against the specification found the cases below. Each was worked as a
 concrete failing case, and the plan was changed. The last column names the bench, row or run that covers the
 finding in this project, and says so plainly where that part is not built yet.
 

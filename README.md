@@ -139,7 +139,8 @@ nanoseconds after each clock edge, where the clock generator, comparators, sampl
 in sequence. The dc benches keep a limit of 12 minutes, the budget, so CI stops them if the stall has not, and
 lists the rows in signoff/pending.
 
-The whole CI run (run CI below) took 19.6 minutes on 8 cores and 98 CPU-min, of which the dc runs, stopped early,
+The whole CI run (run CI below) took 17.7 and 19.6 minutes on 8 cores and 95 and 98 CPU-min in two runs, of which
+the dc runs, stopped early,
 took most.
 
 The runs named in section 1 are these.
