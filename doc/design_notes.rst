@@ -7,7 +7,8 @@ meadow-tally design notes
 ===========================
 
 Each entry is a failure met while the first transistor-level cut was built, with its cause and its fix. Figures
-name the bench and corner that gave them; all come from schematic runs.
+come from schematic runs of the named bench at the named corner, made with signoff sim while the block was
+designed, unless an entry names the CI run of the README (section 5).
 
 1 Front end
 ===========
@@ -102,8 +103,9 @@ name the bench and corner that gave them; all come from schematic runs.
 3.1 Concave ring characteristic
    Cause: the current-fed ring's frequency goes as about I^0.6, so a linear degenerated pair alone gave 3.8 to
    5.8 % nonlinearity. Fix: a 1:4 pair in weak inversion takes most of the slope, and its exponential lower half
-   cancels the ring's curvature (0.50 % at tt_1v20_27c). Its slope goes as 1/T, which leaves Kv at +34 % at
-   ss_1v08_m40c and -32 % at ff_1v32_125c.
+   cancels the ring's curvature (0.50 % at tt_1v20_27c in a run of the vco deck without the sampler). Its slope
+   goes as 1/T, which leaves Kv at +34 % at ss_1v08_m40c and -32 % at ff_1v32_125c in the same runs. With the
+   sampler as load (CI run) the VCO stops below about -40 mV at tt, and the nonlinearity is 7.18 %; this is open.
 
 3.2 Ceiling that did not stop the ring
    Cause: the first ceiling subtracted its excess at the ring supply with an NMOS that left saturation at low
@@ -119,9 +121,9 @@ name the bench and corner that gave them; all come from schematic runs.
    away (rppd models report voltages beyond their limit first), and every retry starts again from it. It needs
    the sampler on a soft supply, and it falls at a VCO phase edge on a 1 ns step. rshunt, cshunt, gmin, itl4,
    maxord, a 1 nF capacitor on vdd, KLU or not, and keepers on the restorer's floating node did not cure it.
-   Fix: reltol 1e-3, VDD behind 0.1 Ohm and a largest step of 0.25 ns in the vco and wake benches, which then run
-   to the end at the three corners, at about twice the CPU time a cycle. The whole-modulator run still stops
-   (section 4.6).
+   Fix, partial: reltol 1e-3, VDD behind 0.1 Ohm and a largest step of 0.25 ns in the vco and wake benches, at
+   about twice the CPU time a cycle. In the CI run the wake bench then runs at the three corners and the vco bench
+   at tt and ff; the vco bench at ss still stops at 0.38 us, and the whole-modulator run stops too (section 4.6).
 
 3.5 Junctions driven forward, open
    Seen while chasing 3.4, none of them its cure: in vco_stage the restorer node X goes 0.25 V below VSS at every

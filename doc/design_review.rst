@@ -110,8 +110,9 @@ the case is covered.
        top of their spread +50 mV asks for more than the ceiling.
      - held, still open
      - The ring current is min(I_lin, I_max), formed in mirrors, and a weak-inversion expansion pair straightens
-       the curve at tt (0.50 %, ceiling 8.93 MHz, f(+50 mV) 8.48 MHz). At ss_1v08_m40c the ceiling is 9.26 MHz and
-       the nonlinearity 9.3 %. Sixteen phases with Kv of 35 MHz/V would add 16 flip-flops and 8 XOR gates (about
+       the curve. With the sampler as load (CI run) the ceiling is 8.94 MHz and f(+50 mV) 8.49 MHz at tt, but the
+       VCO stops below about -40 mV and the nonlinearity is 7.18 %. In runs of the vco deck without the sampler the
+       nonlinearity was 0.50 % at tt, and at ss_1v08_m40c the ceiling 9.26 MHz and the nonlinearity 9.3 %. Sixteen phases with Kv of 35 MHz/V would add 16 flip-flops and 8 XOR gates (about
        590 transistors) to a netlist that is already over its 2,200-transistor budget, so that fix is not taken
        yet.
      - vco bench at every corner (inl_pct, fmax_mhz); the vco_linearity row is listed in signoff/pending.
@@ -128,8 +129,8 @@ the case is covered.
        low supply, and the wake check still accepts the count.
      - held, partly fixed
      - The VCO current is (VREFP - VREFN) across an 80 kOhm rppd, and the ring is fed from its own supply node,
-       so its swing is set by the current. f0 is 4.98, 4.46 and 5.14 MHz at tt, ss and ff, which leaves ss 0.8 %
-       outside the window. The slope of the expansion pair still goes as 1/T, so Kv moves by +34 % and -32 %. The
+       so its swing is set by the current. f0 is 5.00, 4.45 and 5.14 MHz at tt, ss and ff (CI run; vco bench at tt
+       and ff, final frequency of the wake bench at ss), which leaves ss 1 % outside the window. The slope of the expansion pair still goes as 1/T, so Kv moves by +34 % and -32 %. The
        bench prints f0 but does not yet fail on it.
      - vco bench (f0_mhz, kv_mhz_per_v, op_mv); listed in signoff/pending as review:f0_window.
    * - 4
