@@ -10,6 +10,7 @@ PYTHON   ?= python3
 CONFIG   := signoff/meadow_tally.toml
 CORNER   ?= tt_1v20_27c
 KIT_CELLS := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
+KIT_LIB   := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 XSCHEM   := xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory'
 
@@ -40,7 +41,11 @@ build/netlists/%.spice: cells/%.sch
 
 logic: build/logic/mod_logic.spice
 
-build/logic/mod_logic.v: $(RTL) scripts/synth_logic.tcl
+build/logic/mos_area.lib: scripts/mos_liberty.py
+	@mkdir -p $(@D)
+	$(PYTHON) scripts/mos_liberty.py $(KIT_LIB) $(KIT_CELLS) $@
+
+build/logic/mod_logic.v: $(RTL) scripts/synth_logic.tcl build/logic/mos_area.lib
 	@mkdir -p $(@D)
 	LOGIC_OUT=$(@D) yosys -q -l $(@D)/synth.log -c scripts/synth_logic.tcl
 

@@ -164,3 +164,67 @@ designed, unless an entry names the CI run of the README (section 5).
    the time of the stop moved with any change to the deck. Fix, partial: VDD behind 0.1 Ohm lets the VCO and wake
    benches run at tt and ff. Runs at ss and the whole-modulator run at tt still stop (the latter at 0.50 us), so
    the cause is open and listed in signoff/pending.
+
+5 Whole-modulator runs
+======================
+
+The entries below are the attempts at a whole-modulator run that finishes its 122 cycles within its CPU budget.
+Each was measured on a run of 12 cycles after wake at tt_1v20_27c, +half scale, on the netlist of the time,
+with the installed ngspice. Where an entry names Newton failures, they were counted with a build of the same
+ngspice sources that prints the time, step and most-moved node of every failed Newton solve; that build served
+diagnosis only, and no figure of a row comes from it. Cycle counts start at the first clock after wake.
+
+5.1 Every DC run simulated twice
+   Cause: the deck had a .tran line and also ``run`` in its .control block, so ngspice in batch mode ran the
+   transient a second time after the control block ended, and the DC runs cost twice what they measured. The
+   power measures of the first pass also failed, because their expressions were not saved. Fix: the transient is
+   started from the control block alone, the measures follow it there on saved vectors, and ``quit`` ends the run.
+
+5.2 Stop time short of the last sample
+   Cause: the run stopped at the first edge plus 120 periods and 10 ns, while the bits of cycle 120 are read
+   40 ns after its edge. Fix: the run stops one period after the last cycle's edge.
+
+5.3 Where Newton fails
+   Cause: a traced run of the first cut at tt showed every failure (each costing at least 100 iterations, and the
+   run's end when a retry starts from a NaN iterate) in one of three places: 3.3 to 5.5 ns after a CLK edge, where
+   the RC tap of the delay line starts phase 1 or phase 2 and the logic, sampler, drivers and rails switch
+   (steps of 0.15 to 1 ns); 1 to 3 ns after the CLK fall, where the seven comparators regenerate (steps of 70 to
+   300 ps); and anywhere in the flat part of a cycle at a flip of a VCO restorer or of a sampler flop's input stage
+   (steps of 0.5 to 1 ns). In each the failed iterate moved up to several hundred nodes by more than 0.3 V.
+
+5.4 A global step cap and trtol alone
+   Cause: with the first cut's netlist, a largest step of 0.25 ns everywhere still stopped at 0.44 us, at 11.3
+   iterations a point, and trtol=14 alone stopped at 0.64 us; both only moved the stop. Fix: none; see 5.5.
+
+5.5 Breakpoint combs after the CLK edges
+   Cause: the failures of 5.3 near the clock edges fall where the step has grown back after the CLK corner.
+   Fix: the CLK source of the DC runs carries extra corners on its flat parts, every 0.5 ns from 2.75 to 7 ns
+   after each edge, so the step restarts small before the RC tap moves at any corner. With the first cut's
+   netlist a comb every 0.5 ns over the first 8 ns after both edges ran 12 cycles without a stop, at 324 points,
+   5.4 iterations a point and 55 CPU-s a cycle. A comb every 0.25 ns cost 410 points a cycle for no fewer
+   failures, and a comb after the fall alone left the failures 3.3 to 5.5 ns after the rise. trtol=14 with the
+   combs doubled the failures at the comparators (10 against 2 in 12 cycles), so the default trtol stays.
+
+5.6 Sampler flops following the VCO
+   Cause: CLKS was low for half of every cycle, so each sampler flop's master latch followed its VCO phase for
+   25 ns a cycle and flipped wherever a phase edge fell, in the flat part of the cycle and in long steps. Fix:
+   CLKS is low only from the CLK fall until the RC tap falls (3.2 to 5.5 ns), and the VCO is sampled as phase 2
+   begins, which is the same integration window for the VCO, since the integrator holds through the gap. The
+   second bank, which only holds the previous sample, is eight sg13g2_dlhrq_1 latches open during PHI1E
+   (96 MOS fewer).
+
+5.7 DAC switch drivers
+   Cause: every DAC unit carried its own AOI and OAI gates to combine its select with the phase (20 MOS a unit,
+   320 in all). Fix: each half of a unit is one PMOS and one NMOS on a common gate, the DAC1 units switch onto
+   reference rails that a phase-2 switch pair connects (cells fe_dac_unit and fe_rail), and a DAC2 unit's gate
+   is one NOR or NAND of its CODE bit with phase 1 (front end 442 to 188 MOS).
+
+5.8 Logic mapped for area, not for MOS
+   Cause: ABC minimised the kit's cell area, which favours cells with many small devices. Fix: it maps against a
+   copy of the Liberty whose areas are the cells' MOS counts (scripts/mos_liberty.py), 662 to 628 MOS.
+
+5.9 Restorer flips in long steps
+   Cause: with the first cut's VCO, the failures in the flat part of the cycle sat at the cross-coupled restorer
+   of a stage (node XB) in 1 ns steps, and two of them ended 12-cycle runs. Fix: the VCO core's stages have no
+   regenerative node (VCO core notes); with it the flat part of the cycle ran at one point a nanosecond and three
+   iterations a point.

@@ -5,7 +5,7 @@
 """Usage: dc_bench.py pos|neg|overload|pd_exit
 
 Runs under signoff: writes a deck around $SIGNOFF_HEADER and $SIGNOFF_NETLIST in $SIGNOFF_DIR, simulates the
-modulator at a DC input and prints error_pct and power_mw.
+modulator at a DC input and prints error_pct and power_mw, then the run's cost.
   pos, neg   +/- half scale for 120 cycles, averaged over cycles 21 to 120
   overload   1.5 x full scale for 5 us, then half scale for 140 cycles, averaged over the last 100
   pd_exit    + half scale for 120 cycles, the integrator preset to +0.3 V while PD is high"""
@@ -17,16 +17,28 @@ import subprocess
 import sys
 from pathlib import Path
 
+import numpy as np
+
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import recombine  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
 PERIOD = 50e-9
+CLOCK_START = 10e-9
+CLOCK_EDGE = 200e-12
 FIRST_EDGE = 110e-9
 SAMPLE_AFTER = 40e-9
 HALF_SCALE = 0.2
 OVERLOAD = 0.6
 OVERLOAD_CYCLES = 100
+BITS = [f"therm{i}" for i in range(7)] + [f"code{i}" for i in range(8)]
+
+# Breakpoint combs after the CLK edges: start, end and spacing, in seconds after the rise and after the fall.
+# The RC tap of the delay line falls 3.2 to 5.5 ns after the CLK fall over the corners, and phase 2, the sampler,
+# the dither counter, the DAC drivers and the rails all switch on it. Each breakpoint restarts the time step
+# small, so no kit-cell edge there falls inside a long step: the OSDI models have no voltage limiting, so a long
+# step across such an edge sends Newton away, and ngspice retries from the diverged iterate.
+COMB = {"rise": (), "fall": ((2.75e-9, 7.0e-9, 0.5e-9),)}
 
 
 class Run:
@@ -38,6 +50,10 @@ class Run:
         self.cycles = 120 + (OVERLOAD_CYCLES + 20 if mode == "overload" else 0)
         self.first = self.cycles - 99
         self.preset = mode == "pd_exit"
+
+    def stop(self):
+        """End of the run: one period after the first edge of the last cycle, past its sampling instant."""
+        return FIRST_EDGE + (self.cycles + 1) * PERIOD
 
     def differential(self):
         """Differential input as a SPICE value or PWL, in volts."""
@@ -56,18 +72,41 @@ def source(name, node, level, side):
     return f"{name} {node} 0 {{vdd/2{side * float(level) / 2:+g}}}"
 
 
+def clock_points(stop, comb=None):
+    """CLK as (time, high) corners: 200 ps edges, 50 % duty, and comb points on the flat parts after each edge."""
+    comb = COMB if comb is None else comb
+    points = [(0.0, False)]
+    edge = CLOCK_START
+    high = False
+    while edge < stop:
+        points += [(edge, high), (edge + CLOCK_EDGE, not high)]
+        high = not high
+        for start, end, spacing in comb["rise" if high else "fall"]:
+            count = int(round((end - start) / spacing))
+            for step in range(count + 1):
+                instant = edge + CLOCK_EDGE + start + step * spacing
+                if instant > points[-1][0] + 1e-12 and instant < edge + PERIOD / 2:
+                    points.append((instant, high))
+        edge += PERIOD / 2
+    return points
+
+
+def clock_source(stop):
+    """The CLK source line, continued every eight points."""
+    corners = [f"{time * 1e9:.3f}n {'{vdd}' if high else '0'}" for time, high in clock_points(stop)]
+    rows = [" ".join(corners[i:i + 8]) for i in range(0, len(corners), 8)]
+    return "vclk      clk_source 0 pwl(\n+ " + "\n+ ".join(rows) + " )"
+
+
 def deck(run, header, netlist):
-    stop = FIRST_EDGE + run.cycles * PERIOD + 10e-9
     window = f"from={FIRST_EDGE + (run.first - 1) * PERIOD:.4e} to={FIRST_EDGE + run.cycles * PERIOD:.4e}"
     preset = ".ic v(xdut.outp)={vdd/2+0.15} v(xdut.outn)={vdd/2-0.15}" if run.preset else ""
-    bits = [f"therm{i}" for i in range(7)] + [f"code{i}" for i in range(8)]
     return f"""* meadow_tally, {run.mode} run
 .include "{header}"
 .include "{netlist}"
 .include "{ROOT}/spice/meadow_tally.spice"
 
 * supplies and references
-* VDD comes through 0.1 Ohm: behind 1 Ohm the Newton iterations stalled at node vdd ('timestep too small').
 vsupply   vdd_source 0 {{vdd}}
 rsupply   vdd_source vdd 0.1
 vvcm      vcm_source 0 {{vdd/2}}
@@ -85,34 +124,70 @@ cvrefn    vrefn 0 1n
 rinp      inp_source inp 1k
 {source("vinn", "inn_source", run.differential(), -1)}
 rinn      inn_source inn 1k
-vclk      clk_source 0 pulse(0 {{vdd}} 10n 200p 200p 24.8n 50n)
+{clock_source(run.stop())}
 rclk      clk_source clk 100
 vpd       pd 0 pwl(0 {{vdd}} 105n {{vdd}} 105.2n 0)
 
 xdut vdd 0 inp inn vrefp vrefn vcm clk pd
-+ {' '.join(bits)} meadow_tally
++ {' '.join(BITS)} meadow_tally
 
 * digital block inputs as load
-{chr(10).join(f'xload{i} load{i} {bit} vdd 0 sg13g2_inv_1' for i, bit in enumerate(bits))}
-
-* KLU and a 1e-3 tolerance cut this run's CPU time several-fold against the kit defaults. The 1 ns largest step
-* keeps the comparator clock edges from arriving after a long step, which stopped runs with 'timestep too small'.
-.option klu reltol=1e-3
-.tran 1n {stop * 1e9:.1f}n
-.meas tran pvdd  avg par('-v(vdd)*i(vsupply)') {window}
-.meas tran pvcm  avg par('-v(vcm)*i(vvcm)') {window}
-.meas tran pvrefp avg par('-v(vrefp)*i(vvrefp)') {window}
-.meas tran pvrefn avg par('-v(vrefn)*i(vvrefn)') {window}
-.meas tran sumcm avg par('(v(xdut.sump)+v(xdut.sumn))/2-v(xdut.vcmi)') {window}
+{chr(10).join(f'xload{i} load{i} {bit} vdd 0 sg13g2_inv_1' for i, bit in enumerate(BITS))}
 {preset}
+
+* KLU for the large matrix. trtol=14 gave the same codes as a tight reference run with fewer points.
+.option klu reltol=1e-3 trtol=14
 .control
-save {' '.join(bits)} vdd vcm vrefp vrefn xdut.sump xdut.sumn xdut.vcmi i(vsupply) i(vvcm) i(vvrefp) i(vvrefn)
-run
-wrdata bits.txt {' '.join(bits)}
+save {' '.join(BITS)} vdd vcm vrefp vrefn xdut.sump xdut.sumn xdut.vcmi i(vsupply) i(vvcm) i(vvrefp) i(vvrefn)
+tran 1n {run.stop() * 1e9:.1f}n
+let supply_power = -v(vdd)*i(vsupply)
+let vcm_power = -v(vcm)*i(vvcm)
+let vrefp_power = -v(vrefp)*i(vvrefp)
+let vrefn_power = -v(vrefn)*i(vvrefn)
+let summing_cm = (v(xdut.sump)+v(xdut.sumn))/2-v(xdut.vcmi)
+meas tran pvdd avg supply_power {window}
+meas tran pvcm avg vcm_power {window}
+meas tran pvrefp avg vrefp_power {window}
+meas tran pvrefn avg vrefn_power {window}
+meas tran sumcm avg summing_cm {window}
+wrdata bits.txt {' '.join(BITS)}
 rusage all
+quit
 .endc
 .end
 """
+
+
+def cost(log, times, seconds, stop):
+    """Points, rejections, Newton iterations and CPU time for each cycle simulated, from the ngspice log."""
+    def figure(name):
+        match = re.search(rf"(?m)^{name}\s*=\s*(\d+)", log)
+        if not match:
+            raise recombine.MeasureError(f"'{name}' is missing from the ngspice log")
+        return int(match[1])
+
+    reached = min(times[-1], stop) if len(times) else 0.0
+    cycles = max(reached - CLOCK_START, PERIOD) / PERIOD
+    return {
+        "cycles_run": (reached - FIRST_EDGE) / PERIOD,
+        "points_per_cycle": figure("Accepted timepoints") / cycles,
+        "rejected_per_cycle": figure("Rejected timepoints") / cycles,
+        "iterations_per_cycle": figure("Transient iterations") / cycles,
+        "cpu_s_per_cycle": seconds / cycles,
+        "cpu_min": seconds / 60,
+    }
+
+
+def points_histogram(times, path):
+    """Accepted points a cycle in each nanosecond after the CLK rise, for finding where the steps go."""
+    phase = ((np.asarray(times) - CLOCK_START) % PERIOD) * 1e9
+    settled = np.asarray(times) > FIRST_EDGE
+    counts, _ = np.histogram(phase[settled], bins=50, range=(0, 50))
+    cycles = max((times[-1] - FIRST_EDGE) / PERIOD, 1)
+    with open(path, "w") as stream:
+        stream.write("# ns after the CLK rise, accepted points a cycle\n")
+        for start, count in enumerate(counts):
+            stream.write(f"{start:2d} {count / cycles:6.2f}\n")
 
 
 def main(argv):
@@ -134,14 +209,26 @@ def main(argv):
     with open(folder / f"dc_{argv[1]}.log", "w") as stream:
         done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, stdout=stream, stderr=subprocess.STDOUT)
     after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    seconds = (after.ru_utime + after.ru_stime) - (before.ru_utime + before.ru_stime)
     log = (folder / f"dc_{argv[1]}.log").read_text(errors="replace")
-    failures = re.findall(r"(?m)^(?:Error|ERROR)\b.*$", log)
-    if done.returncode != 0 or failures:
-        print(f"dc_bench: ngspice failed (exit {done.returncode}): {failures[:2]}", file=sys.stderr)
+
+    try:
+        table = recombine.read_table(folder / "bits.txt", BITS)
+        times = table[BITS[0]][0]
+        points_histogram(times, folder / "points.txt")
+        for name, value in cost(log, times, seconds, run.stop()).items():
+            print(f"{name} = {value:.2f}")
+    except recombine.MeasureError as error_text:
+        print(f"dc_bench: {error_text}", file=sys.stderr)
+        return 1
+
+    failures = re.findall(r"(?m)^(?:Error|ERROR)\b.*$|^.*[Tt]imestep too small.*$", log)
+    if done.returncode != 0 or failures or times[-1] < run.stop() * 0.999:
+        print(f"dc_bench: ngspice failed (exit {done.returncode}) at {times[-1] * 1e9:.1f} ns: {failures[:2]}",
+              file=sys.stderr)
         return 1
 
     try:
-        table = recombine.read_table(folder / "bits.txt", [f"therm{i}" for i in range(7)] + [f"code{i}" for i in range(8)])
         instants = [FIRST_EDGE + n * PERIOD + SAMPLE_AFTER for n in range(run.cycles + 1)]
         level, count = recombine.codes(table, vdd, instants)
         output = recombine.recombine(level, count)
@@ -154,17 +241,12 @@ def main(argv):
         print(f"dc_bench: {error_text}", file=sys.stderr)
         return 1
 
-    accepted = re.search(r"(?m)^Transient timepoints\s*=\s*(\d+)", log) or re.search(r"(?mi)accepted timepoints\s*=\s*(\d+)", log)
-    seconds = (after.ru_utime + after.ru_stime) - (before.ru_utime + before.ru_stime)
     print(f"error_pct = {error:.4f}")
     print(f"power_mw = {power_mw:.4f}")
     print(f"mean_lsb = {output[run.first - 1:run.cycles].mean():.4f}")
     common = re.search(r"(?m)^sumcm\s*=\s*(\S+)", log)
     if common:
         print(f"sum_cm_mv = {float(common[1]) * 1e3:.2f}")
-    if accepted:
-        print(f"steps_per_cycle = {int(accepted[1]) / (run.cycles + 2):.1f}")
-    print(f"cpu_min = {seconds / 60:.2f}")
     return 0
 
 

@@ -8,9 +8,9 @@ set out     $::env(LOGIC_OUT)
 yosys read_slang rtl/dither.sv rtl/dwa.sv rtl/ci_release.sv rtl/mod_logic.sv --top mod_logic
 yosys synth -top mod_logic -flatten
 
-# cells the transistor runs can afford
+# cells the transistor runs can afford, mapped for the fewest MOS
 yosys dfflibmap -liberty $liberty
-yosys abc -liberty $liberty -dont_use sg13g2_sdfbbp_1 -dont_use sg13g2_sighold
+yosys abc -liberty $out/mos_area.lib -dont_use sg13g2_sdfbbp_1 -dont_use sg13g2_sighold
 yosys opt_clean -purge
 yosys hilomap -singleton -hicell sg13g2_tiehi L_HI -locell sg13g2_tielo L_LO
 yosys splitnets -ports

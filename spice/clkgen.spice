@@ -32,8 +32,10 @@ xp2e      p2e   g0    dl    PD  VDD VSS sg13g2_nor3_1
 xp2       p2    g1    dl    PD  VDD VSS sg13g2_nor3_1
 
 * comparator and sampler clocks
+* CLKS is low only from the CLK fall until the RC tap falls, so the sampler's master latches follow the VCO
+* phases for those few nanoseconds alone, and the VCO is sampled as phase 2 begins.
 xclkc     cmpclk g0    dc    PD  VDD VSS sg13g2_nor3_1
-xclks     smpclk g0    PD       VDD VSS sg13g2_nor2_1
+xclks     smpclk g0    dl       VDD VSS sg13g2_nand2b_1
 
 * drivers
 xbphi1e   PHI1E p1e         VDD VSS sg13g2_buf_4
