@@ -18,7 +18,7 @@ SCHEMATICS := $(wildcard cells/*.sch)
 NETLISTS   := $(patsubst cells/%.sch,build/netlists/%.spice,$(SCHEMATICS))
 RTL        := rtl/dither.sv rtl/dwa.sv rtl/ci_release.sv rtl/mod_logic.sv
 
-.PHONY: all setup netlists logic test dc signoff ci overload pd-exit count clean
+.PHONY: all setup netlists logic test dc signoff ci overload pd-exit flash-mismatch power-ctl count clean
 
 # ------------------------------------------------------------------------------
 # Build
@@ -73,6 +73,13 @@ overload: all
 
 pd-exit: all
 	signoff sim $(CONFIG) pd_exit --corner $(CORNER)
+
+flash-mismatch: all
+	signoff sim $(CONFIG) flash --corner tt_1v20_27c --samples 10 -j 2 --out build/flash_mismatch
+	$(PYTHON) scripts/flash_thresholds.py --summary build/flash_mismatch
+
+power-ctl: all
+	signoff sim $(CONFIG) power_ctl -j 3 --out build/power_ctl
 
 count: all
 	$(PYTHON) scripts/count_devices.py meadow_tally build/netlists/*.spice spice/*.spice \

@@ -9,6 +9,11 @@
 
 .csparam vhalf = {vdd/2}
 
+* The clock and every stimulus start tw after PD falls, so the bias cell and
+* VCMI have settled before the first measured cycle.
+.param tw = 300n
+.csparam tw = {tw}
+
 * ---------------------------------------------------------------- supplies
 * VDD sits behind 0.1 Ohm, because behind 1 Ohm the Newton iteration stalled at
 * node vdd in whole-chip runs. VDD and PD ramp up over the first 2 ns, because
@@ -25,32 +30,25 @@ xcrn  vrefn  0  cap_cmim  w=816e-6 l=816e-6 m=1
 vcm   vcm_s  0  {vdd/2}
 xrcm  vcm_s  vcm  0  rppd  w=10e-6 l=0.5e-6 m=1 b=0
 xccm  vcm  0  cap_cmim  w=816e-6 l=816e-6 m=1
-* VCMI, NB and PB come from the bias block on chip
-vcmi  vcmi_s  0  0.3
-xrci  vcmi_s  vcmi  0  rppd  w=10e-6 l=0.5e-6 m=1 b=0
-xcci  vcmi  0  cap_cmim  w=816e-6 l=816e-6 m=1
 
 * ---------------------------------------------------------------- bias
-* 10 uA from the bench into each of the bias block's two diodes
-inb   vdd  nb  10u
-xmnb  nb  nb  0  0  sg13_lv_nmos  w=2u l=1u ng=1 m=1
-ipb   pb  0  10u
-xmpb  pb  pb  vdd  vdd  sg13_lv_pmos  w=4u l=1u ng=1 m=1
+* NB, PB and VCMI from the bias cell, woken by PD at 8 ns
+xbias  pd  nb  pb  vcmi  vdd  0  bias
 
 * ---------------------------------------------------------------- clock, power-down, reset
 * Clock edges at 10 ns + n x 50 ns. PD falls while CLK is still low, so the clock
 * gate opens cleanly. CIRST falls after the second PHI2, where the logic
 * releases it on chip.
-vclk    clk_s  0  pulse(0 {vdd} 10n 200p 200p 24.8n 50n)
+vclk    clk_s  0  pulse(0 {vdd} {10n+tw} 200p 200p 24.8n 50n)
 xrclk   clk_s  clk  0  rppd  w=2e-6 l=0.5e-6 m=1 b=0
 vpd     pd_s  0  pwl(0 0 0.1n 0 2n {vdd} 7.8n {vdd} 8n 0)
 xrpd    pd_s  pd  0  rppd  w=0.5e-6 l=1.674e-6 m=1 b=0
-vcirst  cirst_s  0  pwl(0 {vdd} 112.4n {vdd} 112.6n 0)
+vcirst  cirst_s  0  pwl(0 {vdd} {112.4n+tw} {vdd} {112.6n+tw} 0)
 xrcirst cirst_s  cirst  0  rppd  w=0.5e-6 l=1.674e-6 m=1 b=0
 
 * ---------------------------------------------------------------- input
-vinp  inp_s  0  pwl(0 {vdd/2-0.200} 297.0n {vdd/2-0.200} 298.0n {vdd/2+0.200})
-vinn  inn_s  0  pwl(0 {vdd/2+0.200} 297.0n {vdd/2+0.200} 298.0n {vdd/2-0.200})
+vinp  inp_s  0  pwl(0 {vdd/2-0.200} {297.0n+tw} {vdd/2-0.200} {298.0n+tw} {vdd/2+0.200})
+vinn  inn_s  0  pwl(0 {vdd/2+0.200} {297.0n+tw} {vdd/2+0.200} {298.0n+tw} {vdd/2-0.200})
 vqp   inp_s  inp_m  0
 vqn   inn_s  inn_m  0
 xrip  inp_m  inp  0  rppd  w=0.5e-6 l=1.674e-6 m=1 b=0
@@ -59,19 +57,19 @@ xrin  inn_m  inn  0  rppd  w=0.5e-6 l=1.674e-6 m=1 b=0
 * ---------------------------------------------------------------- select and code
 * SEL and CODE change halfway through PHI1 (25 ns + n x 50 ns), where the DAC
 * units ignore them, so the schedule holds at every corner.
-vsel0  sel0_s  0  pwl(0 {vdd} 74.9n {vdd} 75.1n 0)
+vsel0  sel0_s  0  pwl(0 {vdd} {74.9n+tw} {vdd} {75.1n+tw} 0)
 xrsel0 sel0_s  sel0  0  rppd  w=0.5e-6 l=1.674e-6 m=1 b=0
-vsel1  sel1_s  0  pwl(0 {vdd} 74.9n {vdd} 75.1n 0)
+vsel1  sel1_s  0  pwl(0 {vdd} {74.9n+tw} {vdd} {75.1n+tw} 0)
 xrsel1 sel1_s  sel1  0  rppd  w=0.5e-6 l=1.674e-6 m=1 b=0
-vsel2  sel2_s  0  pwl(0 {vdd} 74.9n {vdd} 75.1n 0)
+vsel2  sel2_s  0  pwl(0 {vdd} {74.9n+tw} {vdd} {75.1n+tw} 0)
 xrsel2 sel2_s  sel2  0  rppd  w=0.5e-6 l=1.674e-6 m=1 b=0
-vsel3  sel3_s  0  pwl(0 {vdd} 74.9n {vdd} 75.1n 0 174.9n 0 175.1n {vdd} 274.9n {vdd} 275.1n 0)
+vsel3  sel3_s  0  pwl(0 {vdd} {74.9n+tw} {vdd} {75.1n+tw} 0 {174.9n+tw} 0 {175.1n+tw} {vdd} {274.9n+tw} {vdd} {275.1n+tw} 0)
 xrsel3 sel3_s  sel3  0  rppd  w=0.5e-6 l=1.674e-6 m=1 b=0
-vsel4  sel4_s  0  pwl(0 {vdd} 74.9n {vdd} 75.1n 0)
+vsel4  sel4_s  0  pwl(0 {vdd} {74.9n+tw} {vdd} {75.1n+tw} 0)
 xrsel4 sel4_s  sel4  0  rppd  w=0.5e-6 l=1.674e-6 m=1 b=0
-vsel5  sel5_s  0  pwl(0 {vdd} 74.9n {vdd} 75.1n 0)
+vsel5  sel5_s  0  pwl(0 {vdd} {74.9n+tw} {vdd} {75.1n+tw} 0)
 xrsel5 sel5_s  sel5  0  rppd  w=0.5e-6 l=1.674e-6 m=1 b=0
-vsel6  sel6_s  0  pwl(0 {vdd} 74.9n {vdd} 75.1n 0)
+vsel6  sel6_s  0  pwl(0 {vdd} {74.9n+tw} {vdd} {75.1n+tw} 0)
 xrsel6 sel6_s  sel6  0  rppd  w=0.5e-6 l=1.674e-6 m=1 b=0
 vcode0 code0_s  0  pwl(0 {vdd})
 xrcode0 code0_s  code0  0  rppd  w=0.5e-6 l=1.674e-6 m=1 b=0
@@ -81,7 +79,7 @@ vcode2 code2_s  0  pwl(0 {vdd})
 xrcode2 code2_s  code2  0  rppd  w=0.5e-6 l=1.674e-6 m=1 b=0
 vcode3 code3_s  0  pwl(0 0)
 xrcode3 code3_s  code3  0  rppd  w=0.5e-6 l=1.674e-6 m=1 b=0
-vcode4 code4_s  0  pwl(0 {vdd} 224.9n {vdd} 225.1n 0 274.9n 0 275.1n {vdd})
+vcode4 code4_s  0  pwl(0 {vdd} {224.9n+tw} {vdd} {225.1n+tw} 0 {274.9n+tw} 0 {275.1n+tw} {vdd})
 xrcode4 code4_s  code4  0  rppd  w=0.5e-6 l=1.674e-6 m=1 b=0
 vcode5 code5_s  0  pwl(0 0)
 xrcode5 code5_s  code5  0  rppd  w=0.5e-6 l=1.674e-6 m=1 b=0
@@ -97,28 +95,50 @@ xfe   inp inn vrefp vrefn vcmi phi1 phi1e phi2 phi2e sel0 sel1 sel2 sel3 sel4 se
 xint  sump sumn outp outn vcm vcmi phi1 phi2 cirst nb pb pd vdd 0  integrator
 
 * ---------------------------------------------------------------- VCO input load
-xcop  outp  0  cap_cmim  w=5.77e-6 l=5.77e-6 m=1
-xcon  outn  0  cap_cmim  w=5.77e-6 l=5.77e-6 m=1
+* V-to-I of the VCO core; its outputs only bias the ring's gates, and KICK
+* stands for a ring node
+xvi   outp outn vrefp vrefn pb pd pbr nbr vhg vlg kick vdd 0  vco_vtoi
+xkick kick  0  cparasitic c=3f
+
+* ---------------------------------------------------------------- wire loads
+* estimates until the level above the cells is drawn: phase lines across the
+* front end and integrator, summing nodes, outputs, VCMI to every top plate
+xwph1   phi1   0  cparasitic c=100f
+xwph1e  phi1e  0  cparasitic c=100f
+xwph2   phi2   0  cparasitic c=100f
+xwph2e  phi2e  0  cparasitic c=100f
+xwsp    sump   0  cparasitic c=100f
+xwsn    sumn   0  cparasitic c=100f
+xwop    outp   0  cparasitic c=50f
+xwon    outn   0  cparasitic c=50f
+xwcmi   vcmi   0  cparasitic c=100f
+xwrst   cirst  0  cparasitic c=50f
 
 * the switched-capacitor nodes float while every phase is low
 .option rshunt=1e12
 
+* The 0.5 ns largest step keeps the clock generator's edges inside short steps: with 1 ns the run at
+* tt_1v20_27c stopped with 'timestep too small' at 364 ns.
+
 .control
 save v(outp) v(outn) v(phi1) v(phi1e) v(phi2) v(phi2e) i(vqp) i(vqn) v(inp_s) v(inn_s)
 + v(xfe.topp) v(xfe.topn) v(xfe.bp0) v(xfe.bp7) v(xfe.bn0) v(xfe.bn7)
-tran 0.1n 340n 0 1n
+let tstop = tw + 340n
+tran 0.1n $&tstop 0 0.5n
 
 * ---------------------------------------------------------------- phase edges
+let t110 = tw + 110n
+let t120 = tw + 120n
 * Taken in cycle 2 (clock edge at 110 ns) and used as offsets in every cycle, so
 * the sampling instants follow the clock generator at each corner.
-meas tran rise_phi1 when v(phi1)=$&vhalf rise=1 td=110n
-meas tran fall_phi1e when v(phi1e)=$&vhalf fall=1 td=110n
-meas tran rise_phi2 when v(phi2)=$&vhalf rise=1 td=110n
-meas tran fall_phi2e when v(phi2e)=$&vhalf fall=1 td=120n
-let before_track = rise_phi1 - 110n - 1n
-let end_track = fall_phi1e - 110n - 0.2n
-let start_transfer = rise_phi2 - 110n - 0.3n
-let end_transfer = fall_phi2e - 110n - 0.2n
+meas tran rise_phi1 when v(phi1)=$&vhalf rise=1 td=$&t110
+meas tran fall_phi1e when v(phi1e)=$&vhalf fall=1 td=$&t110
+meas tran rise_phi2 when v(phi2)=$&vhalf rise=1 td=$&t110
+meas tran fall_phi2e when v(phi2e)=$&vhalf fall=1 td=$&t120
+let before_track = rise_phi1 - t110 - 1n
+let end_track = fall_phi1e - t110 - 0.2n
+let start_transfer = rise_phi2 - t110 - 0.3n
+let end_transfer = fall_phi2e - t110 - 0.2n
 
 * ---------------------------------------------------------------- DAC weights
 * Ci integrates every cycle, so each cycle's charge is the change of the output
@@ -133,9 +153,9 @@ let vout = v(outp) - v(outn)
 let transfer = vector(6)
 let cycle = 2
 while cycle <= 5
-  let instant = 10n + 50n * cycle + start_transfer
+  let instant = tw + 10n + 50n * cycle + start_transfer
   meas tran out_start find vout at=$&instant
-  let instant = 10n + 50n * cycle + end_transfer
+  let instant = tw + 10n + 50n * cycle + end_transfer
   meas tran out_end find vout at=$&instant
   let transfer[cycle] = out_end - out_start
   let cycle = cycle + 1
@@ -151,14 +171,14 @@ let dac_ratio = 1 - null / dac1
 * which does not change the input charge.
 let vcap_p = 7 * (v(xfe.bp0) - v(xfe.topp)) + v(xfe.bp7) - v(xfe.topp)
 let vcap_n = 7 * (v(xfe.bn0) - v(xfe.topn)) + v(xfe.bn7) - v(xfe.topn)
-let window_start = 60n + before_track
-let window_end = 60n + start_transfer
+let window_start = tw + 60n + before_track
+let window_end = tw + 60n + start_transfer
 meas tran charge_p1 integ i(vqp) from=$&window_start to=$&window_end
 meas tran charge_n1 integ i(vqn) from=$&window_start to=$&window_end
 meas tran vcap_p1 find vcap_p at=$&window_start
 meas tran vcap_n1 find vcap_n at=$&window_start
-let window_start = 110n + before_track
-let window_end = 110n + start_transfer
+let window_start = tw + 110n + before_track
+let window_end = tw + 110n + start_transfer
 meas tran charge_p2 integ i(vqp) from=$&window_start to=$&window_end
 meas tran charge_n2 integ i(vqn) from=$&window_start to=$&window_end
 meas tran vcap_p2 find vcap_p at=$&window_start
@@ -171,9 +191,9 @@ let cs_pf = 4e12 * (cup + cun)
 * End of PHI1 in cycle 6 (+full scale after units at VREFN) and cycle 1 (-full
 * scale after units at VREFP), so the bottom plates swing 0.4 V in both.
 let track = v(xfe.bp0) - v(xfe.topp) - v(xfe.bn0) + v(xfe.topn) - v(inp_s) + v(inn_s)
-let instant = 310n + end_track
+let instant = tw + 310n + end_track
 meas tran error_pos find track at=$&instant
-let instant = 60n + end_track
+let instant = tw + 60n + end_track
 meas tran error_neg find track at=$&instant
 let track_error_pct = 100 * abs(error_pos) / 0.8
 if abs(error_neg) > abs(error_pos)
@@ -183,7 +203,7 @@ end
 echo "cs_pf = $&cs_pf"
 echo "track_error_pct = $&track_error_pct"
 echo "dac_ratio = $&dac_ratio"
-rusage time trantime traniter tranpoints
+rusage time trantime traniter tranpoints accept rejected
 .endc
 
 .end

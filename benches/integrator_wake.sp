@@ -13,9 +13,6 @@ rdd    vdd0  vdd   1
 vcm    cm0   0     {vdd/2}
 rcm    cm0   cm    20
 ccm    cm    0     1n
-vcmi   cmi0  0     0.3
-rcmi   cmi0  cmi   20
-ccmi   cmi   0     1n
 vrefp  rp0   0     {vdd/2+0.2}
 rrefp  rp0   rp    20
 crefp  rp    0     1n
@@ -27,26 +24,26 @@ crefn  rn    0     1n
 * Bias, power-down and reset
 * ------------------------------------------------------------------------------
 
-* Bench bias: 10 uA into the NB and PB diodes of the bias block. Both currents
-* start at zero and ramp up with PD low, as the bias block does at wake.
-inb    vdd   nb    pulse(0 10u 0 10n 10n 1 2)
-xnb    nb    nb    0     0     sg13_lv_nmos w=2u l=1u ng=1 m=1
-ipb    pb    0     pulse(0 10u 0 10n 10n 1 2)
-xpb    pb    pb    vdd   vdd   sg13_lv_pmos w=4u l=1u ng=1 m=1
-
 vpd    pd0   0     pulse({vdd} 0 0 200p 200p 1 2)
 rpd    pd0   pd    1k
 vrst   rst0  0     pulse({vdd} 0 125n 200p 200p 1 2)
 rrst   rst0  rst   1k
 
+* bias cell, woken by PD as on chip
+xbias  pd    nb    pb    cmi   vdd   0     bias
+
 * ------------------------------------------------------------------------------
 * Phases
 * ------------------------------------------------------------------------------
 
-vph1   ph1s  0     pulse(0 {vdd} 1.9n 200p 200p 20.8n 50n)
+vph1   ph1s0 0     pulse(0 {vdd} 1.9n 200p 200p 20.8n 50n)
+rph1   ph1s0 ph1s  100
 xbph1  ph1   ph1s  vdd   0     sg13g2_buf_4
-vph2   ph2s  0     pulse(0 {vdd} 26.9n 200p 200p 20.8n 50n)
+vph2   ph2s0 0     pulse(0 {vdd} 26.9n 200p 200p 20.8n 50n)
+rph2   ph2s0 ph2s  100
 xbph2  ph2   ph2s  vdd   0     sg13g2_buf_4
+xwph1  ph1   0     cparasitic c=50f
+xwph2  ph2   0     cparasitic c=50f
 
 * ------------------------------------------------------------------------------
 * Integrator and its loads
@@ -64,17 +61,27 @@ xpsn   sumn  0     cparasitic c=100f
 xpop   outp  0     cparasitic c=50f
 xpon   outn  0     cparasitic c=50f
 
+* V-to-I of the VCO core as load; its outputs only bias the ring's gates, and
+* KICK stands for a ring node
+xvi    outp  outn  rp rn pb pd pbr nbr vhg vlg kick vdd 0 vco_vtoi
+xkick  kick  0     cparasitic c=3f
+
 * ------------------------------------------------------------------------------
 * Output common mode at release and one cycle later
 * ------------------------------------------------------------------------------
 
 .control
-save outp outn sump sumn cm cmi
+set num_threads=1
+save outp outn sump sumn cm cmi nb pb
 tran 0.1n 200n 0 0.1n
 let vocm = 1000*((v(outp) + v(outn))/2 - v(cm))
 let vscm = 1000*((v(sump) + v(sumn))/2 - v(cmi))
 meas tran vocm_release_mv find vocm at=124.5n
 meas tran vocm_wake_mv find vocm at=175n
 meas tran vscm_wake_mv find vscm at=175n
+meas tran vcmi_release_mv find v(cmi) at=124.5n
+let vcmi_mv = 1000*vcmi_release_mv
+echo "vcmi_mv = $&vcmi_mv"
+rusage time trantime traniter tranpoints accept rejected
 .endc
 .end

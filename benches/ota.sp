@@ -8,18 +8,9 @@
 vdd    vdd0  0     {vdd}
 rdd    vdd0  vdd   1
 
-* bench bias: 10 uA into the NB and PB diodes of the bias block
-inb    vdd   nb    10u
-xnb    nb    nb    0     0     sg13_lv_nmos w=2u l=1u ng=1 m=1
-ipb    pb    0     10u
-xpb    pb    pb    vdd   vdd   sg13_lv_pmos w=4u l=1u ng=1 m=1
-
 vcm    cm0   0     {vdd/2}
 rcm    cm0   cm    20
 ccm    cm    0     1n
-vcmi   cmi0  0     0.3
-rcmi   cmi0  cmi   20
-ccmi   cmi   0     1n
 vrefp  rp0   0     {vdd/2+0.2}
 rrefp  rp0   rp    20
 crefp  rp    0     1n
@@ -35,6 +26,9 @@ rph1b  lo0   ph1b  100
 rph2b  hi0   ph2b  100
 rpd    lo0   pd    1k
 rrst   lo0   rst   1k
+
+* bias cell: NB, PB and VCMI for every OTA and V-to-I of the bench
+xbias  pd    nb    pb    cmi   vdd   0     bias
 
 * ------------------------------------------------------------------------------
 * DC-only paths
@@ -55,13 +49,19 @@ lcb    cmcb  ctl   1e12
 * Phi1 network: Ci and top-plate parasitics only
 * ------------------------------------------------------------------------------
 
-xotaa  sumna suma  oapa  oana  cmca  crefa nb pb vdd 0         ota
-xcfba  outpa outna cm crefa cmca ph1a ph2a pd rst vdd 0        cmfb
+xotaa  sumna suma  oapa  oana  cmca  crefa nb pb pdba vdd 0     ota
+xcfba  outpa outna cm crefa cmca ph1a ph2a pd pdba rst vdd 0 cmfb
 xcia   suma  sumna outpa outna cmi rst vdd 0                   int_ci
 xppa   suma  0     cparasitic c=100f
 xpna   sumna 0     cparasitic c=100f
 xvpa   outpa 0     cparasitic c=50f
 xvna   outna 0     cparasitic c=50f
+* V-to-I of the VCO core as load; its outputs only bias the ring's gates, and
+* KICK stands for a ring node
+vqpa   outpa vipa  0
+vqna   outna vina  0
+xvia   vipa  vina  rp rn pb pd pbra nbra vhga vlga kicka vdd 0 vco_vtoi
+xkicka kicka 0 cparasitic c=3f
 
 * loop break at the OTA outputs
 vxpa   outpa oapa  dc 0 ac 0
@@ -73,13 +73,19 @@ ixna   0     oana  dc 0 ac 0
 * Phi2 network: Cs and DAC2 (24 units each a side) on the summing nodes
 * ------------------------------------------------------------------------------
 
-xotab  sumnb sumb  oapb  oanb  cmcb  crefb nb pb vdd 0         ota
-xcfbb  outpb outnb cm crefb cmcb ph1b ph2b pd rst vdd 0        cmfb
+xotab  sumnb sumb  oapb  oanb  cmcb  crefb nb pb pdbb vdd 0     ota
+xcfbb  outpb outnb cm crefb cmcb ph1b ph2b pd pdbb rst vdd 0 cmfb
 xcib   sumb  sumnb outpb outnb cmi rst vdd 0                   int_ci
 xppb   sumb  0     cparasitic c=100f
 xpnb   sumnb 0     cparasitic c=100f
 xvpb   outpb 0     cparasitic c=50f
 xvnb   outnb 0     cparasitic c=50f
+* V-to-I of the VCO core as load; its outputs only bias the ring's gates, and
+* KICK stands for a ring node
+vqpb   outpb vipb  0
+vqnb   outnb vinb  0
+xvib   vipb  vinb  rp rn pb pd pbrb nbrb vhgb vlgb kickb vdd 0 vco_vtoi
+xkickb kickb 0 cparasitic c=3f
 xcsp   sumb  rp    cap_cmim w=5.16u l=5.16u m=24
 xdap   sumb  rn    cap_cmim w=5.16u l=5.16u m=24
 xcsn   sumnb rn    cap_cmim w=5.16u l=5.16u m=24
@@ -95,36 +101,46 @@ ixnb   0     oanb  dc 0 ac 0
 * ------------------------------------------------------------------------------
 
 vnz    gnc   cmi   dc 0 ac 0
-xotac  gnc   cmi   outpc outnc cmcc  crefc nb pb vdd 0         ota
-xcfbc  outpc outnc cm crefc cmcc ph1a ph2a pd rst vdd 0        cmfb
+xotac  gnc   cmi   outpc outnc cmcc  crefc nb pb pdbc vdd 0     ota
+xcfbc  outpc outnc cm crefc cmcc ph1a ph2a pd pdbc rst vdd 0 cmfb
 xvpc   outpc 0     cparasitic c=50f
 xvnc   outnc 0     cparasitic c=50f
+* V-to-I of the VCO core as load; its outputs only bias the ring's gates, and
+* KICK stands for a ring node
+xvic   outpc outnc rp rn pb pd pbrc nbrc vhgc vlgc kickc vdd 0 vco_vtoi
+xkickc kickc 0 cparasitic c=3f
 lcc    cmcc  ctl   1e12
 
 .control
 option sparse
-save outpa outna oapa oana suma sumna outpb outnb oapb oanb cm crefa outpc outnc
-save i(vxpa) i(vxna) i(vxpb) i(vxnb)
+save outpa outna oapa oana suma sumna outpb outnb oapb oanb cm crefa outpc outnc ctl
+save i(vxpa) i(vxna) i(vxpb) i(vxnb) i(vqpb) i(vqnb) vipb vinb
 
 * ------------------------------------------------------------------------------
 * CMFB charge: vctl so that vocm - vctl = vcm - cmref
 * ------------------------------------------------------------------------------
 
-let lo = 0.2
-let hi = 1.3
-let k = 0
-while k < 36
-  let mid = (lo + hi)/2
-  alter vctl dc = mid
-  op
-  let f = (v(outpa) + v(outna))/2 - mid - v(cm) + v(crefa)
-  if f > 0
-    let lo = mid
-  else
-    let hi = mid
-  end
-  let k = k + 1
-end
+* Swept, not bisected: each point starts from the last, and at ss_1v08_m40c
+* operating points taken in turn fell back to a transient one. Three sweeps
+* narrow the crossing, because vocm moves about 0.1 V per mV of vctl. The
+* circuit is reset before the last operating point for the same reason.
+dc vctl 0.2 1.3 0.005
+let f = (v(outpa) + v(outna))/2 - v(ctl) - v(cm) + v(crefa)
+meas dc vzero when f=0
+let vstart = vzero - 0.005
+let vstop = vzero + 0.005
+dc vctl $&vstart $&vstop 1e-4
+let f = (v(outpa) + v(outna))/2 - v(ctl) - v(cm) + v(crefa)
+meas dc vzero when f=0
+let vstart = vzero - 1e-4
+let vstop = vzero + 1e-4
+dc vctl $&vstart $&vstop 2e-6
+let f = (v(outpa) + v(outna))/2 - v(ctl) - v(cm) + v(crefa)
+meas dc vzero when f=0
+set vzero = "$&vzero"
+reset
+alter vctl dc = $vzero
+op
 let vocm_mv = 1000*((v(outpa) + v(outna))/2 - v(cm))
 echo "vocm_err_mv = $&vocm_mv"
 
@@ -142,6 +158,8 @@ let vdb = v(oapb) - v(oanb)
 let wda = v(outpa) - v(outna)
 let wdb = v(outpb) - v(outnb)
 let ida = v(sumna) - v(suma)
+let cinp = imag(i(vqpb)/v(vipb))/(2*pi*frequency)
+let cinn = imag(i(vqnb)/v(vinb))/(2*pi*frequency)
 set dmv = $curplot
 alter vxpa ac = 0
 alter vxna ac = 0
@@ -180,9 +198,17 @@ meas ac ph_phi2 find tbph at=ugf_phi2_hz
 let pm1 = 180 + ph_phi1
 let pm2 = 180 + ph_phi2
 let ugf = ugf_phi2_hz/1e6
+let tau = 1e9/(2*pi*ugf_phi2_hz)
 echo "pm_deg = $&pm1"
 echo "pm_deg = $&pm2"
 echo "ugf_mhz = $&ugf"
+echo "tau_phi2_ns = $&tau"
+meas ac vtoi_cinp_f find {$dmv}.cinp at=1e6
+meas ac vtoi_cinn_f find {$dmv}.cinn at=1e6
+let cinp_ff = 1e15*vtoi_cinp_f
+let cinn_ff = 1e15*vtoi_cinn_f
+echo "vtoi_cin_ff = $&cinp_ff"
+echo "vtoi_cin_ff = $&cinn_ff"
 
 * ------------------------------------------------------------------------------
 * Common-mode loop, double injection
@@ -245,5 +271,6 @@ alter vnz ac = 1
 noise v(outpc, outnc) vnz dec 20 10 100k
 let nz = inoise_total*1e6
 echo "noise_uv = $&nz"
+rusage time totiter
 .endc
 .end

@@ -5,21 +5,23 @@
 * Supplies, bias and pins
 * ------------------------------------------------------------------------------
 
+* OTA with CMFB, bias cell and V-to-I each on their own supply branch
 vdd    vdd0  0     {vdd}
 rdd    vdd0  vdd   1
-
-* bench bias: 10 uA into the NB and PB diodes of the bias block
-inb    vdd   nb    10u
-xnb    nb    nb    0     0     sg13_lv_nmos w=2u l=1u ng=1 m=1
-ipb    pb    0     10u
-xpb    pb    pb    vdd   vdd   sg13_lv_pmos w=4u l=1u ng=1 m=1
+vddo   vdd0  vddo1 0
+rddo   vddo1 vddo  1
+vddb   vdd0  vddb1 0
+rddb   vddb1 vddb  1
 
 vcm    cm0   0     {vdd/2}
 rcm    cm0   cm    20
 ccm    cm    0     1n
-vcmi   cmi0  0     0.3
-rcmi   cmi0  cmi   20
-ccmi   cmi   0     1n
+vrefp  rp0   0     {vdd/2+0.2}
+rrefp  rp0   rp    20
+crefp  rp    0     1n
+vrefn  rn0   0     {vdd/2-0.2}
+rrefn  rn0   rn    20
+crefn  rn    0     1n
 
 vhi    hi0   0     {vdd}
 vlo    lo0   0     0
@@ -28,71 +30,103 @@ rph2   lo0   ph2   100
 rpd    lo0   pd    1k
 rrst   lo0   rst   1k
 
+xbias  pd    nb    pb    cmi   vddb  0     bias
+
+.csparam vsupply = {vdd}
+
 * ------------------------------------------------------------------------------
 * OTA with its CMFB and load, inputs at VCMI
 * ------------------------------------------------------------------------------
 
 * offset = V(SUMP) - V(SUMN) that brings OUTP - OUTN to zero
 vinp   dp    cmi   dc 0
-vinn   dn    cmi   dc 0
 rinp   dp    sump  1k
-rinn   dn    sumn  1k
+rinn   cmi   sumn  1k
 
 * CMC holds only capacitor charge: this inductor sets it for DC
 vctl   ctl   0     0.6
 lcmc   cmc   ctl   1e12
 
-xota   sumn  sump  outp  outn  cmc   cref  nb pb vdd 0          ota
-xcmfb  outp  outn  cm    cref  cmc   ph1   ph2 pd rst vdd 0     cmfb
+xota   sumn  sump  outp  outn  cmc   cref  nb pb pdb vddo 0     ota
+xcmfb  outp  outn  cm    cref  cmc   ph1   ph2 pd pdb rst vddo 0 cmfb
 xvp    outp  0     cparasitic c=50f
 xvn    outn  0     cparasitic c=50f
 
+* V-to-I of the VCO core as load; its outputs only bias the ring's gates, and
+* KICK stands for a ring node
+xvi    outp  outn  rp rn pb pd pbr nbr vhg vlg kick vdd 0 vco_vtoi
+xkick kick 0 cparasitic c=3f
+
 .control
-save outp outn cm
-let x = 0
-let pass = 0
-while pass < 2
+save outp outn cm cref ctl dp sump sumn
+save i(vddo) i(vddb)
 
-* output common mode to VCM
-  let lo = 0.2
-  let hi = 1.3
-  let k = 0
-  while k < 24
-    let mid = (lo + hi)/2
-    alter vctl dc = mid
-    op
-    if (v(outp) + v(outn))/2 - v(cm) > 0
-      let lo = mid
-    else
-      let hi = mid
-    end
-    let k = k + 1
-  end
+* ------------------------------------------------------------------------------
+* Output common mode to VCM, then differential output to zero, twice
+* ------------------------------------------------------------------------------
 
-* differential output to zero
-  let lo = -0.03
-  let hi = 0.03
-  let k = 0
-  while k < 24
-    let x = (lo + hi)/2
-    alter vinp dc = x/2
-    alter vinn dc = -x/2
-    op
-    if v(outp) - v(outn) > 0
-      let lo = x
-    else
-      let hi = x
-    end
-    let k = k + 1
-  end
-  let pass = pass + 1
-end
+* DC sweeps carry each point from the last; fresh operating points of a
+* bisection fell back to transient ones at ss_1v08_m40c.
+dc vctl 0.2 1.3 0.005
+let f = (v(outp) + v(outn))/2 - v(cm)
+meas dc vzero when f=0
+let vstart = vzero - 0.005
+let vstop = vzero + 0.005
+dc vctl $&vstart $&vstop 1e-4
+let f = (v(outp) + v(outn))/2 - v(cm)
+meas dc vzero when f=0
+set vzero = "$&vzero"
+alter vctl dc = $vzero
 
-let offset = 1000*x
+dc vinp -0.03 0.03 1e-4
+let g = v(outp) - v(outn)
+meas dc xzero when g=0
+let xstart = xzero - 2e-4
+let xstop = xzero + 2e-4
+dc vinp $&xstart $&xstop 2e-6
+let g = v(outp) - v(outn)
+meas dc xzero when g=0
+set xzero = "$&xzero"
+alter vinp dc = $xzero
+
+let vstart = $vzero - 1e-3
+let vstop = $vzero + 1e-3
+dc vctl $&vstart $&vstop 2e-5
+let f = (v(outp) + v(outn))/2 - v(cm)
+meas dc vzero when f=0
+let vstart = vzero - 2e-5
+let vstop = vzero + 2e-5
+dc vctl $&vstart $&vstop 4e-7
+let f = (v(outp) + v(outn))/2 - v(cm)
+meas dc vzero when f=0
+set vzero = "$&vzero"
+alter vctl dc = $vzero
+
+let xstart = $xzero - 2e-4
+let xstop = $xzero + 2e-4
+dc vinp $&xstart $&xstop 2e-6
+let g = v(outp) - v(outn)
+meas dc xzero when g=0
+set xzero = "$&xzero"
+reset
+alter vctl dc = $vzero
+alter vinp dc = $xzero
+op
+
+* ------------------------------------------------------------------------------
+* Figures
+* ------------------------------------------------------------------------------
+
+let offset = 1000*(v(sump) - v(sumn))
 let vod = 1000*(v(outp) - v(outn))
 let vocm = 1000*((v(outp) + v(outn))/2 - v(cm))
+let power_ota = 1e6*vsupply*i(vddo)
+let power_bias = 1e6*vsupply*i(vddb)
 echo "offset_mv = $&offset"
 echo "vod_mv = $&vod"
 echo "vocm_err_mv = $&vocm"
+echo "ota_power_uw = $&power_ota"
+echo "bias_power_uw = $&power_bias"
+rusage time totiter
 .endc
 .end

@@ -1,17 +1,49 @@
 * startup.sp   bias start-up from slow and fast supply ramps
 * ------------------------------------------------------------------------------
 
-* supply ramps of 10 us and 1 ms, each feeding its own bias cell
+.include spice/integrator.spice
+
+* ------------------------------------------------------------------------------
+* Supplies and references, ramped together
+* ------------------------------------------------------------------------------
+
+* supply ramps of 10 us and 1 ms, each feeding its own bias cell and loads
 vfast    fast_src 0      pwl(0 0 10u {vdd})
 rfast    fast_src vddf   1
 vslow    slow_src 0      pwl(0 0 1m {vdd})
 rslow    slow_src vdds   1
 
-* power-down low
+vcmf     cmf_src  0      pwl(0 0 10u {vdd/2})
+rcmf     cmf_src  cmf    20
+ccmf     cmf      0      1n
+vrpf     rpf_src  0      pwl(0 0 10u {vdd/2+0.2})
+rrpf     rpf_src  rpf    20
+crpf     rpf      0      1n
+vrnf     rnf_src  0      pwl(0 0 10u {vdd/2-0.2})
+rrnf     rnf_src  rnf    20
+crnf     rnf      0      1n
+vcms     cms_src  0      pwl(0 0 1m {vdd/2})
+rcms     cms_src  cms    20
+ccms     cms      0      1n
+vrps     rps_src  0      pwl(0 0 1m {vdd/2+0.2})
+rrps     rps_src  rps    20
+crps     rps      0      1n
+vrns     rns_src  0      pwl(0 0 1m {vdd/2-0.2})
+rrns     rns_src  rns    20
+crns     rns      0      1n
+
+* PD and the phases low, CIRST following its supply as the logic holds it
 rpdf     pdf      0      1k
 rpds     pds      0      1k
+rphf     phf      0      100
+rphs     phs      0      100
+rrstf    vddf     rstf   1k
+rrsts    vdds     rsts   1k
 
-* bias cells
+* ------------------------------------------------------------------------------
+* Bias cells and their loads
+* ------------------------------------------------------------------------------
+
 xbiasf   pdf nbf pbf vcmif vddf 0 bias
 xbiass   pds nbs pbs vcmis vdds 0 bias
 
@@ -21,34 +53,38 @@ vprobef  vddf     probef 0
 xprobes  probes   nbs    0    0    sg13_lv_nmos w=2u l=1u
 vprobes  vdds     probes 0
 
-* stand-ins for the integrator OTA mirrors, the same devices it hangs on NB and PB
-xotaf_t  0        pbf    vddf vddf sg13_lv_pmos w=4u l=1u m=14
-xotaf_b1 0        pbf    vddf vddf sg13_lv_pmos w=4u l=1u
-xotaf_b2 0        pbf    vddf vddf sg13_lv_pmos w=4u l=1u
-xotaf_b3 vddf     nbf    0    0    sg13_lv_nmos w=2u l=1u
-xotaf_b4 vddf     nbf    0    0    sg13_lv_nmos w=2u l=1u
-xotas_t  0        pbs    vdds vdds sg13_lv_pmos w=4u l=1u m=14
-xotas_b1 0        pbs    vdds vdds sg13_lv_pmos w=4u l=1u
-xotas_b2 0        pbs    vdds vdds sg13_lv_pmos w=4u l=1u
-xotas_b3 vdds     nbs    0    0    sg13_lv_nmos w=2u l=1u
-xotas_b4 vdds     nbs    0    0    sg13_lv_nmos w=2u l=1u
+* integrator in reset, with Cs and DAC2 on its summing nodes
+xintf    sumpf sumnf outpf outnf cmf vcmif phf phf rstf nbf pbf pdf vddf 0 integrator
+xcspf    sumpf rpf    cap_cmim w=5.16u l=5.16u m=48
+xcsnf    sumnf rnf    cap_cmim w=5.16u l=5.16u m=48
+xints    sumps sumns outps outns cms vcmis phs phs rsts nbs pbs pds vdds 0 integrator
+xcsps    sumps rps    cap_cmim w=5.16u l=5.16u m=48
+xcsns    sumns rns    cap_cmim w=5.16u l=5.16u m=48
 
-* stand-ins for the VCO mirrors on PB: reference loop tail and eight restorer limits
-xvcof_t  0        pbf    vddf vddf sg13_lv_pmos w=1u l=1u
-xvcof_r  0        pbf    vddf vddf sg13_lv_pmos w=2u l=1u m=8
-xvcos_t  0        pbs    vdds vdds sg13_lv_pmos w=1u l=1u
-xvcos_r  0        pbs    vdds vdds sg13_lv_pmos w=2u l=1u m=8
+* V-to-I of the VCO core on PB; KICK stands for a ring node
+xvif     outpf outnf rpf rnf pbf pdf pbrf nbrf vhgf vlgf kickf vddf 0 vco_vtoi
+xkickf   kickf    0      cparasitic c=3f
+xvis     outps outns rps rns pbs pds pbrs nbrs vhgs vlgs kicks vdds 0 vco_vtoi
+xkicks   kicks    0      cparasitic c=3f
 
-* stand-ins for the VCMI load, the two 1.92 pF top-plate groups
+* front-end top plates on VCMI, 48 cells a side, and the VCMI line
 xvcmif   vcmif    0      cap_cmim w=5.16e-6 l=5.16e-6 m=96
 xvcmis   vcmis    0      cap_cmim w=5.16e-6 l=5.16e-6 m=96
+xwvcmif  vcmif    0      cparasitic c=100f
+xwvcmis  vcmis    0      cparasitic c=100f
 
 .control
 set num_threads=1
 set wr_singlescale
-save vddf vdds vprobef#branch vprobes#branch
-tran 100n 1.1m 0 1u
-rusage totiter accept
+save vddf vdds vprobef#branch vprobes#branch xbiasf.su xbiass.su
+tran 100n 1.1m 0 200n
+let su_min = 1000*vecmin(v(xbiasf.su))
+let su_min_slow = 1000*vecmin(v(xbiass.su))
+if su_min_slow < su_min
+  let su_min = su_min_slow
+end
+echo "su_min_mv = $&su_min"
+rusage time trantime traniter tranpoints accept rejected
 wrdata startup_trace.txt v(vddf) i(vprobef) v(vdds) i(vprobes)
 .endc
 

@@ -6,8 +6,6 @@
 
 * supplies and references
 vsupply  supply   0      {vdd}
-* VDD comes through 0.1 Ohm: behind 1 Ohm the Newton iterations stalled at node vdd
-* ("timestep too small") once the sampler hangs on the supply.
 rsupply  supply   vdd    0.1
 * supply decoupling of the macro, as at the top level
 xdecap   vdd      0      cap_cmim w=20u l=20u m=4
@@ -19,41 +17,45 @@ vrefn    refn_src 0      {vdd/2-0.2}
 rrefn    refn_src vrefn  20
 crefn    vrefn    0      1n
 
-* bench bias, 10 uA into copies of the bias cell diodes
-ipb      pb       0      10u
-xpb      pb       pb     vdd vdd sg13_lv_pmos w=4u l=1u
-inb      vdd      nb     10u
-xnb      nb       nb     0   0   sg13_lv_nmos w=2u l=1u
+* current probes of the core and the sampler
+vcore    vdd      vdd_core 0
+vsmp     vdd      vdd_smp  0
 
-* power-down low
-vpd      pd_src   0      0
+* power-down released after 50 ns
+vpd      pd_src   0      pwl(0 {vdd} 50n {vdd} 50.2n 0)
 rpd      pd_src   pd     1k
 
+* bias cell
+xbias    pd nb pb vcmi vdd 0 bias
+
 * input levels, split evenly about VCM
-* The opening level at 0 mV covers the ring start-up and is measured again later.
+* The opening level at 0 mV covers the wake-up and is measured again later.
 vinp_src inp_src vcm pwl(
-+   0n 0  300n 0  305n 0.0125  605n 0.0125
-+   610n 0.025  860n 0.025  865n 0.0375  1115n 0.0375
-+   1120n 0  1470n 0  1475n -0.0125  1925n -0.0125
-+   1930n -0.025  2880n -0.025  2885n -0.0375  3185n -0.0375
++   0n 0  250n 0  255n 0.0125  555n 0.0125
++   560n 0.025  810n 0.025  815n 0.0375  1065n 0.0375
++   1070n 0  1420n 0  1425n -0.0125  1875n -0.0125
++   1880n -0.025  2730n -0.025  2735n -0.0375  2985n -0.0375
 + )
 vinn_src inn_src vcm pwl(
-+   0n -0  300n -0  305n -0.0125  605n -0.0125
-+   610n -0.025  860n -0.025  865n -0.0375  1115n -0.0375
-+   1120n -0  1470n -0  1475n 0.0125  1925n 0.0125
-+   1930n 0.025  2880n 0.025  2885n 0.0375  3185n 0.0375
++   0n -0  250n -0  255n -0.0125  555n -0.0125
++   560n -0.025  810n -0.025  815n -0.0375  1065n -0.0375
++   1070n -0  1420n -0  1425n 0.0125  1875n 0.0125
++   1880n 0.025  2730n 0.025  2735n 0.0375  2985n 0.0375
 + )
 rinp     inp_src  vinp   1k
 rinn     inn_src  vinn   1k
 
-* sampler clock
-vclk     clk_src  0      pulse(0 {vdd} 22.4n 200p 200p 24.8n 50n)
-xclk     clks     clk_src vdd 0 sg13g2_buf_4
+* sampler clocks as the clock generator makes them: CLKS low for the 3.6 ns before each sample, PHI1E high
+* from 3.8 ns after the CLK rise to the CLK fall
+vclks    clks_src  0     pulse({vdd} 0 18.6n 200p 200p 3.4n 50n)
+xclks    clks      clks_src vdd 0 sg13g2_buf_4
+vphi1e   phi1e_src 0     pulse(0 {vdd} 47.4n 200p 200p 20.8n 50n)
+xphi1e   phi1e     phi1e_src vdd 0 sg13g2_buf_4
 
 * VCO, sampler and code loads
-xvco     vinp vinn vrefp vrefn nb pb pd ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 vdd 0 vco_core
-xsmp     clks ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 pd
-+        code0 code1 code2 code3 code4 code5 code6 code7 vdd 0 sampler
+xvco     vinp vinn vrefp vrefn pb pd ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 vdd_core 0 vco_core
+xsmp     clks phi1e ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 pd
++        code0 code1 code2 code3 code4 code5 code6 code7 vdd_smp 0 sampler
 xload0   load0    code0  vdd 0 sg13g2_inv_1
 xload1   load1    code1  vdd 0 sg13g2_inv_1
 xload2   load2    code2  vdd 0 sg13g2_inv_1
@@ -63,16 +65,26 @@ xload5   load5    code5  vdd 0 sg13g2_inv_1
 xload6   load6    code6  vdd 0 sg13g2_inv_1
 xload7   load7    code7  vdd 0 sg13g2_inv_1
 
-* KLU for the sampler's large matrix. At reltol 1e-4 Newton stalled at a sampler edge after 0.5 to 0.8 us
-* ('timestep too small' at node vdd); 1e-3 goes further. The 0.25 ns largest step keeps the level restorers'
-* flips inside a step: the OSDI models have no voltage limiting, and an iterate across a flip ran away to NaN.
+* KLU for the sampler's large matrix. The 0.25 ns largest step keeps each sampler D edge inside a step:
+* the OSDI models have no voltage limiting, and a flop's inner nodes snapping within a 0.5 or 1 ns step
+* ran Newton away to NaN ('timestep too small' at node vdd).
 .option klu reltol=1e-3
 .control
 set num_threads=1
 set wr_singlescale
-save vinp vinn ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7
-tran 1n 3185n 0 0.25n
-rusage totiter accept
+save vinp vinn ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 vdd vcore#branch vsmp#branch
+tran 1n 2985n 0 0.25n
+rusage all
+
+* power at 0 mV, after the ring has settled
+let pcore = v(vdd)*vcore#branch
+let psmp = v(vdd)*vsmp#branch
+meas tran pcore_avg avg pcore from=1150n to=1420n
+meas tran psmp_avg avg psmp from=1150n to=1420n
+let core_power_uw = 1e6*pcore_avg
+let sampler_power_uw = 1e6*psmp_avg
+print core_power_uw sampler_power_uw
+
 wrdata vco_phases.txt v(vinp)-v(vinn) v(ph0) v(ph1) v(ph2) v(ph3) v(ph4) v(ph5) v(ph6) v(ph7)
 .endc
 

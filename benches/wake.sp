@@ -6,8 +6,6 @@
 
 * supplies and references
 vsupply  supply   0      {vdd}
-* VDD comes through 0.1 Ohm: behind 1 Ohm the Newton iterations stalled at node vdd
-* ("timestep too small") once the sampler hangs on the supply.
 rsupply  supply   vdd    0.1
 * supply decoupling of the macro, as at the top level
 xdecap   vdd      0      cap_cmim w=20u l=20u m=4
@@ -44,13 +42,16 @@ xvcmi    vcmi     0      cap_cmim w=5.16e-6 l=5.16e-6 m=96
 rinp     vcm      vinp   1k
 rinn     vcm      vinn   1k
 
-* sampler clock
-vclk     clk_src  0      pulse(0 {vdd} 22.4n 200p 200p 24.8n 50n)
-xclk     clks     clk_src vdd 0 sg13g2_buf_4
+* sampler clocks as the clock generator makes them: CLKS low for the 3.6 ns before each sample, PHI1E high
+* from 3.8 ns after the CLK rise to the CLK fall
+vclks    clks_src  0     pulse({vdd} 0 18.6n 200p 200p 3.4n 50n)
+xclks    clks      clks_src vdd 0 sg13g2_buf_4
+vphi1e   phi1e_src 0     pulse(0 {vdd} 47.4n 200p 200p 20.8n 50n)
+xphi1e   phi1e     phi1e_src vdd 0 sg13g2_buf_4
 
 * VCO, sampler and code loads
-xvco     vinp vinn vrefp vrefn nb pb pd ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 vdd 0 vco_core
-xsmp     clks ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 pd
+xvco     vinp vinn vrefp vrefn pb pd ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 vdd 0 vco_core
+xsmp     clks phi1e ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 pd
 +        code0 code1 code2 code3 code4 code5 code6 code7 vdd 0 sampler
 xload0   load0    code0  vdd 0 sg13g2_inv_1
 xload1   load1    code1  vdd 0 sg13g2_inv_1
@@ -61,16 +62,16 @@ xload5   load5    code5  vdd 0 sg13g2_inv_1
 xload6   load6    code6  vdd 0 sg13g2_inv_1
 xload7   load7    code7  vdd 0 sg13g2_inv_1
 
-* KLU for the sampler's large matrix. At reltol 1e-4 Newton stalled at a sampler edge after 0.5 to 0.8 us
-* ('timestep too small' at node vdd); 1e-3 goes further. The 0.25 ns largest step keeps the level restorers'
-* flips inside a step: the OSDI models have no voltage limiting, and an iterate across a flip ran away to NaN.
+* KLU for the sampler's large matrix. The 0.25 ns largest step keeps each sampler D edge inside a step:
+* the OSDI models have no voltage limiting, and a flop's inner nodes snapping within a 0.5 or 1 ns step
+* ran Newton away to NaN ('timestep too small' at node vdd).
 .option klu reltol=1e-3
 .control
 set num_threads=1
 set wr_singlescale
 save pd vprobe#branch ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7
 tran 1n 2.3u 0 0.25n
-rusage totiter accept
+rusage all
 wrdata wake_trace.txt v(pd) i(vprobe) v(ph0) v(ph1) v(ph2) v(ph3) v(ph4) v(ph5) v(ph6) v(ph7)
 .endc
 

@@ -34,12 +34,12 @@ C {lab_pin.sym} 1420 0 0 0 {name=l18 lab=PD}
 C {lab_pin.sym} 1460 30 0 0 {name=l19 lab=VSS}
 C {lab_pin.sym} 1460 0 0 0 {name=l20 lab=VSS}
 T {minimum inverter} 1480 -70 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1800 0 0 0 {name=MI3P l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1800 0 0 0 {name=MI3P l=0.5u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1820 30 0 0 {name=l21 lab=PDB}
 C {lab_pin.sym} 1780 0 0 0 {name=l22 lab=PD}
 C {lab_pin.sym} 1820 -30 0 0 {name=l23 lab=VDD}
 C {lab_pin.sym} 1820 0 0 0 {name=l24 lab=VDD}
-T {twice the NMOS width} 1840 -70 0 0 0.2 0.2 {}
+T {long channel, as its off-current is the leakage under PD} 1840 -70 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 300 0 0 {name=MPU l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 330 0 0 {name=l25 lab=CMC}
 C {lab_pin.sym} -20 300 0 0 {name=l26 lab=PDB}
@@ -164,12 +164,12 @@ C {lab_pin.sym} 1060 1200 0 0 {name=l102 lab=CIRST}
 C {lab_pin.sym} 1100 1230 0 0 {name=l103 lab=VSS}
 C {lab_pin.sym} 1100 1200 0 0 {name=l104 lab=VSS}
 T {minimum inverter} 1120 1130 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1440 1200 0 0 {name=MI4P l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1440 1200 0 0 {name=MI4P l=0.5u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1460 1230 0 0 {name=l105 lab=CIRSTB}
 C {lab_pin.sym} 1420 1200 0 0 {name=l106 lab=CIRST}
 C {lab_pin.sym} 1460 1170 0 0 {name=l107 lab=VDD}
 C {lab_pin.sym} 1460 1200 0 0 {name=l108 lab=VDD}
-T {twice the NMOS width} 1480 1130 0 0 0.2 0.2 {}
+T {long channel, as its off-current is the leakage under PD} 1480 1130 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1800 1200 0 0 {name=MW1N l=0.13u w=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1820 1170 0 0 {name=l109 lab=CMC}
 C {lab_pin.sym} 1780 1200 0 0 {name=l110 lab=CIRST}
@@ -214,6 +214,7 @@ C {opin.sym} -400 160 0 0 {name=p5 lab=CMC}
 C {ipin.sym} -400 200 0 0 {name=p6 lab=PHI1}
 C {ipin.sym} -400 240 0 0 {name=p7 lab=PHI2}
 C {ipin.sym} -400 280 0 0 {name=p8 lab=PD}
+C {opin.sym} -400 300 0 0 {name=p12 lab=PDB}
 C {ipin.sym} -400 320 0 0 {name=p9 lab=CIRST}
 C {iopin.sym} -400 360 0 0 {name=p10 lab=VDD}
 C {iopin.sym} -400 400 0 0 {name=p11 lab=VSS}

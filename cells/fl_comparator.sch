@@ -15,50 +15,56 @@ C {opin.sym} -400 240 0 0 {name=p7 lab=Q}
 C {iopin.sym} -400 280 0 0 {name=p8 lab=VDD}
 C {iopin.sym} -400 320 0 0 {name=p9 lab=VSS}
 T {Q rises when INP - INN > RP - RN. OM falls on that decision.} -400 -200 0 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=M0 l=0.13u w=6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=M0 l=0.13u w=12u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 -30 0 0 {name=l1 lab=TAIL}
 C {lab_pin.sym} -20 0 0 0 {name=l2 lab=CLK}
-C {lab_pin.sym} 20 30 0 0 {name=l3 lab=VSS}
+C {lab_pin.sym} 20 30 0 0 {name=l3 lab=FOOT}
 C {lab_pin.sym} 20 0 0 0 {name=l4 lab=VSS}
-T {tail, evaluates while CLK is high} 40 40 0 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 300 0 0 0 {name=M1 l=0.25u w=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {tail, two in series: a quarter of the off-current of one device under PD} 40 40 0 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 -300 0 0 {name=M0B l=0.13u w=12u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 -330 0 0 {name=l125 lab=FOOT}
+C {lab_pin.sym} -20 -300 0 0 {name=l126 lab=CLK}
+C {lab_pin.sym} 20 -270 0 0 {name=l127 lab=VSS}
+C {lab_pin.sym} 20 -300 0 0 {name=l128 lab=VSS}
+T {short L, the least off-current} 40 -260 0 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 300 0 0 0 {name=M1 l=0.3u w=12u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 320 -30 0 0 {name=l5 lab=XP}
 C {lab_pin.sym} 280 0 0 0 {name=l6 lab=GIP}
 C {lab_pin.sym} 320 30 0 0 {name=l7 lab=TAIL}
 C {lab_pin.sym} 320 0 0 0 {name=l8 lab=VSS}
-T {2 um2 each, 5.5 mV offset sigma from four devices} 340 40 0 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 600 0 0 0 {name=M2 l=0.25u w=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {3.6 um2 each, 4.1 mV offset sigma from four devices. Larger pairs kick the ladder taps and input pins so hard that the outer thresholds move by up to 11 mV.} 340 40 0 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 0 0 0 {name=M2 l=0.3u w=12u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 620 -30 0 0 {name=l9 lab=XP}
 C {lab_pin.sym} 580 0 0 0 {name=l10 lab=GRN}
 C {lab_pin.sym} 620 30 0 0 {name=l11 lab=TAIL}
 C {lab_pin.sym} 620 0 0 0 {name=l12 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 900 0 0 0 {name=M3 l=0.25u w=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 900 0 0 0 {name=M3 l=0.3u w=12u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 920 -30 0 0 {name=l13 lab=XN}
 C {lab_pin.sym} 880 0 0 0 {name=l14 lab=GIN}
 C {lab_pin.sym} 920 30 0 0 {name=l15 lab=TAIL}
 C {lab_pin.sym} 920 0 0 0 {name=l16 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1200 0 0 0 {name=M4 l=0.25u w=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 0 0 0 {name=M4 l=0.3u w=12u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1220 -30 0 0 {name=l17 lab=XN}
 C {lab_pin.sym} 1180 0 0 0 {name=l18 lab=GRP}
 C {lab_pin.sym} 1220 30 0 0 {name=l19 lab=TAIL}
 C {lab_pin.sym} 1220 0 0 0 {name=l20 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1500 0 0 0 {name=M5 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1500 0 0 0 {name=M5 l=0.3u w=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1520 -30 0 0 {name=l21 lab=OM}
 C {lab_pin.sym} 1480 0 0 0 {name=l22 lab=OP}
 C {lab_pin.sym} 1520 30 0 0 {name=l23 lab=XP}
 C {lab_pin.sym} 1520 0 0 0 {name=l24 lab=VSS}
-T {cross-coupled latch} 1540 40 0 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1800 0 0 0 {name=M6 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {cross-coupled latch, 2.4 um2 a device to keep its offset near 2 mV at the input} 1540 40 0 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1800 0 0 0 {name=M6 l=0.3u w=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1820 -30 0 0 {name=l25 lab=OP}
 C {lab_pin.sym} 1780 0 0 0 {name=l26 lab=OM}
 C {lab_pin.sym} 1820 30 0 0 {name=l27 lab=XN}
 C {lab_pin.sym} 1820 0 0 0 {name=l28 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2100 0 0 0 {name=M7 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2100 0 0 0 {name=M7 l=0.3u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2120 -30 0 0 {name=l29 lab=VDD}
 C {lab_pin.sym} 2080 0 0 0 {name=l30 lab=OP}
 C {lab_pin.sym} 2120 30 0 0 {name=l31 lab=OM}
 C {lab_pin.sym} 2120 0 0 0 {name=l32 lab=VDD}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 300 0 0 {name=M8 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 300 0 0 {name=M8 l=0.3u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 270 0 0 {name=l33 lab=VDD}
 C {lab_pin.sym} -20 300 0 0 {name=l34 lab=OM}
 C {lab_pin.sym} 20 330 0 0 {name=l35 lab=OP}
@@ -106,13 +112,13 @@ C {lab_pin.sym} 920 870 0 0 {name=l65 lab=R}
 C {lab_pin.sym} 880 900 0 0 {name=l66 lab=OP}
 C {lab_pin.sym} 920 930 0 0 {name=l67 lab=VSS}
 C {lab_pin.sym} 920 900 0 0 {name=l68 lab=VSS}
-T {PD clears Q. Otherwise the operating point leaves the latch balanced at VDD/2, drawing 130 uA.} 0 1000 0 0 0 0.15 0.15 {}
+T {PD clears Q. Otherwise the operating point leaves the latch balanced at VDD/2, drawing 130 uA. M25 overpowers the pull-up of Q without a series PD device.} 0 1000 0 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 1200 0 0 {name=M13 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 1170 0 0 {name=l69 lab=Q}
 C {lab_pin.sym} -20 1200 0 0 {name=l70 lab=R}
 C {lab_pin.sym} 20 1230 0 0 {name=l71 lab=VSS}
 C {lab_pin.sym} 20 1200 0 0 {name=l72 lab=VSS}
-T {SR latch holds Q through reset} 40 1240 0 0 0 0.15 0.15 {}
+T {SR latch holds Q through reset. QB side at half width: less off-current under PD, Q keeps its drive.} 40 1240 0 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 300 1200 0 0 {name=M14 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 320 1170 0 0 {name=l73 lab=Q}
 C {lab_pin.sym} 280 1200 0 0 {name=l74 lab=QB}
@@ -123,13 +129,8 @@ C {lab_pin.sym} 620 1170 0 0 {name=l77 lab=Q}
 C {lab_pin.sym} 580 1200 0 0 {name=l78 lab=PD}
 C {lab_pin.sym} 620 1230 0 0 {name=l79 lab=VSS}
 C {lab_pin.sym} 620 1200 0 0 {name=l80 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 900 1200 0 0 {name=M26 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 920 1170 0 0 {name=l81 lab=VDD}
-C {lab_pin.sym} 880 1200 0 0 {name=l82 lab=PD}
-C {lab_pin.sym} 920 1230 0 0 {name=l83 lab=NQP}
-C {lab_pin.sym} 920 1200 0 0 {name=l84 lab=VDD}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1200 1200 0 0 {name=M15 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1220 1170 0 0 {name=l85 lab=NQP}
+C {lab_pin.sym} 1220 1170 0 0 {name=l85 lab=VDD}
 C {lab_pin.sym} 1180 1200 0 0 {name=l86 lab=R}
 C {lab_pin.sym} 1220 1230 0 0 {name=l87 lab=NQ}
 C {lab_pin.sym} 1220 1200 0 0 {name=l88 lab=VDD}
@@ -138,50 +139,50 @@ C {lab_pin.sym} 1520 1170 0 0 {name=l89 lab=NQ}
 C {lab_pin.sym} 1480 1200 0 0 {name=l90 lab=QB}
 C {lab_pin.sym} 1520 1230 0 0 {name=l91 lab=Q}
 C {lab_pin.sym} 1520 1200 0 0 {name=l92 lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1800 1200 0 0 {name=M17 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1800 1200 0 0 {name=M17 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1820 1170 0 0 {name=l93 lab=QB}
 C {lab_pin.sym} 1780 1200 0 0 {name=l94 lab=S}
 C {lab_pin.sym} 1820 1230 0 0 {name=l95 lab=VSS}
 C {lab_pin.sym} 1820 1200 0 0 {name=l96 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2100 1200 0 0 {name=M18 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2100 1200 0 0 {name=M18 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2120 1170 0 0 {name=l97 lab=QB}
 C {lab_pin.sym} 2080 1200 0 0 {name=l98 lab=Q}
 C {lab_pin.sym} 2120 1230 0 0 {name=l99 lab=VSS}
 C {lab_pin.sym} 2120 1200 0 0 {name=l100 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 1500 0 0 {name=M19 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 1500 0 0 {name=M19 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 1470 0 0 {name=l101 lab=VDD}
 C {lab_pin.sym} -20 1500 0 0 {name=l102 lab=S}
 C {lab_pin.sym} 20 1530 0 0 {name=l103 lab=NQB}
 C {lab_pin.sym} 20 1500 0 0 {name=l104 lab=VDD}
-C {sg13g2_pr/sg13_lv_pmos.sym} 300 1500 0 0 {name=M20 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 300 1500 0 0 {name=M20 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 320 1470 0 0 {name=l105 lab=NQB}
 C {lab_pin.sym} 280 1500 0 0 {name=l106 lab=Q}
 C {lab_pin.sym} 320 1530 0 0 {name=l107 lab=QB}
 C {lab_pin.sym} 320 1500 0 0 {name=l108 lab=VDD}
-T {Each gate sits behind 20 kOhm with 80 fF, so the tail kick stays local and moves both pairs alike} 0 1300 0 0 0 0.15 0.15 {}
+T {Each gate sits behind 20 kOhm with 160 fF, so the tail kick stays local and moves both pairs alike} 0 1300 0 0 0 0.15 0.15 {}
 C {sg13g2_pr/rppd.sym} 0 1800 0 0 {name=RINP w=0.5e-6 l=38.6e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 0 1770 0 0 {name=l109 lab=INP}
 C {lab_pin.sym} 0 1830 0 0 {name=l110 lab=GIP}
 T {20 kOhm} 40 1840 0 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cmim.sym} 300 1800 0 0 {name=CINP model=cap_cmim w=5.16e-6 l=5.16e-6 m=2 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 300 1800 0 0 {name=CINP model=cap_cmim w=5.16e-6 l=5.16e-6 m=4 spiceprefix=X}
 C {lab_pin.sym} 300 1770 0 0 {name=l111 lab=GIP}
 C {lab_pin.sym} 300 1830 0 0 {name=l112 lab=VSS}
-T {80 fF, tau 1.7 ns} 340 1840 0 0 0 0.15 0.15 {}
+T {160 fF, twice the first cut for gates 1.8 times larger, tau 4 ns} 340 1840 0 0 0 0.15 0.15 {}
 C {sg13g2_pr/rppd.sym} 600 1800 0 0 {name=RINN w=0.5e-6 l=38.6e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 600 1770 0 0 {name=l113 lab=INN}
 C {lab_pin.sym} 600 1830 0 0 {name=l114 lab=GIN}
-C {sg13g2_pr/cap_cmim.sym} 900 1800 0 0 {name=CINN model=cap_cmim w=5.16e-6 l=5.16e-6 m=2 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 900 1800 0 0 {name=CINN model=cap_cmim w=5.16e-6 l=5.16e-6 m=4 spiceprefix=X}
 C {lab_pin.sym} 900 1770 0 0 {name=l115 lab=GIN}
 C {lab_pin.sym} 900 1830 0 0 {name=l116 lab=VSS}
 C {sg13g2_pr/rppd.sym} 1200 1800 0 0 {name=RRP w=0.5e-6 l=38.6e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1200 1770 0 0 {name=l117 lab=RP}
 C {lab_pin.sym} 1200 1830 0 0 {name=l118 lab=GRP}
-C {sg13g2_pr/cap_cmim.sym} 1500 1800 0 0 {name=CRP model=cap_cmim w=5.16e-6 l=5.16e-6 m=2 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1500 1800 0 0 {name=CRP model=cap_cmim w=5.16e-6 l=5.16e-6 m=4 spiceprefix=X}
 C {lab_pin.sym} 1500 1770 0 0 {name=l119 lab=GRP}
 C {lab_pin.sym} 1500 1830 0 0 {name=l120 lab=VSS}
 C {sg13g2_pr/rppd.sym} 1800 1800 0 0 {name=RRN w=0.5e-6 l=38.6e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1800 1770 0 0 {name=l121 lab=RN}
 C {lab_pin.sym} 1800 1830 0 0 {name=l122 lab=GRN}
-C {sg13g2_pr/cap_cmim.sym} 2100 1800 0 0 {name=CRN model=cap_cmim w=5.16e-6 l=5.16e-6 m=2 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 2100 1800 0 0 {name=CRN model=cap_cmim w=5.16e-6 l=5.16e-6 m=4 spiceprefix=X}
 C {lab_pin.sym} 2100 1770 0 0 {name=l123 lab=GRN}
 C {lab_pin.sym} 2100 1830 0 0 {name=l124 lab=VSS}

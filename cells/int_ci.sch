@@ -42,12 +42,12 @@ C {lab_pin.sym} -20 300 0 0 {name=l22 lab=CIRST}
 C {lab_pin.sym} 20 330 0 0 {name=l23 lab=VSS}
 C {lab_pin.sym} 20 300 0 0 {name=l24 lab=VSS}
 T {minimum inverter} 40 230 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 360 300 0 0 {name=MRIP l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 360 300 0 0 {name=MRIP l=0.5u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 380 330 0 0 {name=l25 lab=CIRSTB}
 C {lab_pin.sym} 340 300 0 0 {name=l26 lab=CIRST}
 C {lab_pin.sym} 380 270 0 0 {name=l27 lab=VDD}
 C {lab_pin.sym} 380 300 0 0 {name=l28 lab=VDD}
-T {twice the NMOS width} 400 230 0 0 0.2 0.2 {}
+T {long channel, as its off-current is the leakage under PD} 400 230 0 0 0.2 0.2 {}
 C {iopin.sym} -400 0 0 0 {name=p1 lab=SUMP}
 C {iopin.sym} -400 40 0 0 {name=p2 lab=SUMN}
 C {iopin.sym} -400 80 0 0 {name=p3 lab=OUTP}

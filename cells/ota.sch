@@ -25,13 +25,13 @@ T {matched to M1} 760 -70 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1080 0 0 0 {name=MN1 l=4u w=44.8u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1100 -30 0 0 {name=l13 lab=FN}
 C {lab_pin.sym} 1060 0 0 0 {name=l14 lab=NBS}
-C {lab_pin.sym} 1100 30 0 0 {name=l15 lab=VSS}
+C {lab_pin.sym} 1100 30 0 0 {name=l15 lab=FS}
 C {lab_pin.sym} 1100 0 0 0 {name=l16 lab=VSS}
 T {179 um2 at gm/Id 7.8 keeps its flicker share under 20 %} 1120 -70 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1440 0 0 0 {name=MN2 l=4u w=44.8u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1460 -30 0 0 {name=l17 lab=FP}
 C {lab_pin.sym} 1420 0 0 0 {name=l18 lab=NBS}
-C {lab_pin.sym} 1460 30 0 0 {name=l19 lab=VSS}
+C {lab_pin.sym} 1460 30 0 0 {name=l19 lab=FS}
 C {lab_pin.sym} 1460 0 0 0 {name=l20 lab=VSS}
 T {matched to MN1} 1480 -70 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1800 0 0 0 {name=MC1 l=0.7u w=12u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
@@ -79,7 +79,7 @@ T {20 uA from PB: charges the sink gates within 100 ns of wake} 1840 230 0 0 0.2
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 600 0 0 {name=MDN l=4u w=7.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 570 0 0 {name=l49 lab=NBS}
 C {lab_pin.sym} -20 600 0 0 {name=l50 lab=NBS}
-C {lab_pin.sym} 20 630 0 0 {name=l51 lab=VSS}
+C {lab_pin.sym} 20 630 0 0 {name=l51 lab=FS}
 C {lab_pin.sym} 20 600 0 0 {name=l52 lab=VSS}
 T {sink replica at 20 uA; sets 114 uA in MN1} 40 530 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 360 600 0 0 {name=MB2 l=1u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
@@ -103,7 +103,7 @@ T {triode drop holds the fold nodes near 0.3 V} 1120 530 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1440 600 0 0 {name=MB3 l=1u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1460 570 0 0 {name=l65 lab=VCP}
 C {lab_pin.sym} 1420 600 0 0 {name=l66 lab=NB}
-C {lab_pin.sym} 1460 630 0 0 {name=l67 lab=VSS}
+C {lab_pin.sym} 1460 630 0 0 {name=l67 lab=FS}
 C {lab_pin.sym} 1460 600 0 0 {name=l68 lab=VSS}
 T {10 uA from NB} 1480 530 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1800 600 0 0 {name=MDP l=0.7u w=8.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
@@ -121,7 +121,7 @@ T {triode drop for the top sources} 40 830 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 360 900 0 0 {name=MB4 l=1u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 380 870 0 0 {name=l77 lab=CMREF}
 C {lab_pin.sym} 340 900 0 0 {name=l78 lab=NB}
-C {lab_pin.sym} 380 930 0 0 {name=l79 lab=VSS}
+C {lab_pin.sym} 380 930 0 0 {name=l79 lab=FS}
 C {lab_pin.sym} 380 900 0 0 {name=l80 lab=VSS}
 T {10 uA from NB} 400 830 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 720 900 0 0 {name=MDR l=2u w=9.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
@@ -144,7 +144,14 @@ C {opin.sym} -400 80 0 0 {name=p3 lab=OUTP}
 C {opin.sym} -400 120 0 0 {name=p4 lab=OUTN}
 C {ipin.sym} -400 160 0 0 {name=p5 lab=CMC}
 C {opin.sym} -400 200 0 0 {name=p6 lab=CMREF}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 1200 0 0 {name=MFT l=0.13u w=40u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 1170 0 0 {name=l201 lab=FS}
+C {lab_pin.sym} -20 1200 0 0 {name=l202 lab=PDB}
+C {lab_pin.sym} 20 1230 0 0 {name=l203 lab=VSS}
+C {lab_pin.sym} 20 1200 0 0 {name=l204 lab=VSS}
+T {short footer under every NMOS leg, so the legs float up and stop leaking under PD (5 mV drop)} 40 1130 0 0 0.2 0.2 {}
 C {ipin.sym} -400 240 0 0 {name=p7 lab=NB}
 C {ipin.sym} -400 280 0 0 {name=p8 lab=PB}
+C {ipin.sym} -400 300 0 0 {name=p11 lab=PDB}
 C {iopin.sym} -400 320 0 0 {name=p9 lab=VDD}
 C {iopin.sym} -400 360 0 0 {name=p10 lab=VSS}

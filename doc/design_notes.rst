@@ -6,7 +6,7 @@
 meadow-tally design notes
 ===========================
 
-Each entry is a failure met while the first transistor-level cut was built, with its cause and its fix. Figures
+Each entry is a failure met while the first two transistor-level cuts were built, with its cause and its fix. Figures
 come from schematic runs of the named bench at the named corner, made with signoff sim while the block was
 designed, unless an entry names the CI run of the README (section 5).
 
@@ -57,6 +57,30 @@ designed, unless an entry names the CI run of the README (section 5).
    a 0.19 % DAC2-to-DAC1 weight error at ss. Fix: a null cycle (one DAC1 unit up, one DAC2 unit down) measures the
    difference directly.
 
+1.11 Comparator offset, open
+   Cause: 8u/0.25u input devices and 2u/0.13u latch devices gave 7.7 mV offset sigma over 32 comparators at tt.
+   Even at four times their area, the latch devices referred to the input gave about 3.5 mV, because the input
+   pair has little gain before the latch takes over. Fix, partial: input devices 12u/0.3u and latch devices
+   8u/0.3u. Over ten seeds the sigma is 5.8 mV, of which the 5 mV grid of the bench adds about 1.4 mV.
+
+1.12 Kickback of larger input pairs, open
+   Cause: with 16u/0.4u input devices the outer thresholds moved outwards by up to 10.7 mV at tt, more at ladder
+   taps of higher impedance. Neither 20 kOhm with 160 fF nor 40 kOhm with 240 fF in front of the gates changed
+   it. Before a decision the gate nodes differed from the pin and tap levels by 5 to 8 mV, a residue of the tail
+   kick. Fix, partial: 3.6 um2 input devices and 160 fF filters, 6.8 mV worst (the first-cut comparator gives
+   2.9 mV in the same bench).
+
+1.13 Comparator current under PD, open
+   Cause: a single tail leaks through the input pairs and the X-node resets while CLK is low. A 12u tail would
+   leak about 150 nA a comparator at ff_1v32_125c, and the dither decoder draws 90 nA. Fix, partial: two tail
+   devices in series (37 nA), the PD series device of the SR latch removed and its QB side at half width. With the
+   larger pairs the flash still draws 0.75 uA at ff.
+
+1.14 Threshold window of the flash bench
+   Cause: steps of 3 mV over +/-4.5 mV cannot hold thresholds under mismatch, and a window of +/-12 mV still
+   failed on seed 2. Fix: nine steps of 5 mV over +/-20 mV, with threshold 0 swept downwards and threshold 6
+   upwards. The bench then needs about 7 CPU-min at tt.
+
 2 Integrator
 ============
 
@@ -97,6 +121,36 @@ designed, unless an entry names the CI run of the README (section 5).
    Cause: the larger input pair cut the phi1 margin and the phi2 bandwidth. Fix: 20 fF across the outputs and
    smaller sinks.
 
+2.10 Gain and headroom tied to a spreading bias
+   Cause: the beta multiplier gave 7.4 to 19.5 uA over corners, and at ff the OTA cascode had 0.15 V against a
+   Vdsat of 0.24 V (39.8 dB on the bias cell). Fix: the bias core sets I = Vgs/R. The threshold drift of the Vgs
+   device (1u/1u at 5 uA) cancels the rppd corner spread, so the NB copy is 10.1 to 11.1 uA and VCMI 0.29 to
+   0.30 V at the three corners. The OTA keeps its sizes.
+
+2.11 DC gain short of the 60 dB target, open
+   Cause: with 0.54 to 0.66 V below the outputs, the NMOS cascode reaches a gm/gds of about 20 and the fold node
+   sees 24 to 30 kOhm. The sink sits near the edge of saturation and the pair has L = 0.5 um. Longer cascodes,
+   wider sinks, a longer pair and an rppd-set fold node each moved the gain by under 1.5 dB, or broke ss or the
+   settling time. The gain is 52.4 to 57.8 dB (the row's 46 dB is met); gain boosting of the NMOS cascodes is not
+   built.
+
+2.12 Operating point of the OTA benches at ss
+   Cause: with the bias cell and V-to-I in the bench, the operating points taken in turn during the CMFB
+   bisection fell back to a transient operating point at ss_1v08_m40c, and one run went past 10 minutes. Fix: DC
+   sweeps of the control voltage (and of the input in the offset bench), narrowed three times, with ``reset``
+   before the final operating point.
+
+2.13 VCM hold under PD
+   Cause: the hold of the outputs at VCM drew 0.59 uA at ff through the OTA's NMOS legs. Releasing it under PD
+   made the outputs rise from 0 V at wake and push about 2 pC through Ci into VCMI, which stayed about 0.17 V high
+   for over 100 ns. Fix: the hold stays on, and a 40u/0.13u footer (gate PDB) under every NMOS leg of the OTA cuts
+   the path, leaving 46 nA.
+
+2.14 VCMI and common mode at wake, open
+   Cause: VCMI charges Ci, Cs and DAC2 (about 15 pF) from a 10 uA follower, and it is 15 to 47 mV low when CIRST
+   falls after 125 ns. The NB copy also runs 7 to 16 % above the PB copy, while the CMREF replica was trimmed for
+   equal currents. One cycle after release the output common mode is off by 18 to 85 mV (integrator_wake).
+
 3 VCO core and bias
 ===================
 
@@ -129,6 +183,68 @@ designed, unless an entry names the CI run of the README (section 5).
    Seen while chasing 3.4, none of them its cure: in vco_stage the restorer node X goes 0.25 V below VSS at every
    flip at tt, because it floats once OP falls while T drops about 0.6 V; in the bias cell node SU reaches
    -0.43 V when PD falls, kicked through the gates of MP3 and MN5. Both are open.
+
+3.6 Start-up current and negative kick
+   Cause: MP3 kept 0.28 to 1.06 uA flowing through MN3, and SU went to -0.49 V when PD fell. Fix: a latch (MPR
+   sensing the core against the weak keeper MNR, inverter fed from PDB) drives the injection device MN4. It draws
+   only leakage once the core runs, MN5 holds SU at VSS under PD, and SU stays above -2.3 mV in the startup runs.
+
+3.7 Bias leakage under PD
+   Cause: the core mirror copied leakage three- and fivefold, and NMOS devices with VDD across them leaked 80 nA
+   each. Fix: PC pulled to VDD under PD, short footers under RS and MN12, a header on the VCMI follower and VCMI
+   pulled to VSS under PD (at ss the operating point had left VCMI floating at 0.5 V). The bias alone falls from
+   0.74 to 0.11 uA at ff.
+
+3.8 Plain pair short of gm
+   Cause: with a tail of 0.8 I0, a weak-inversion NMOS pair reaches only 11.8 /V even with R = 0, against the
+   14 /V asked. At +/-50 mV it would have to run at 15:1, which needs a 92 mV difference of Vgs. Fix: each input
+   is a follower at constant current, so the degeneration current equals Vin/R.
+
+3.9 Follower headroom
+   Cause: with an NMOS feedback device, its gate fell below the follower's source at tt and the follower went into
+   triode (slope 7 times low). Fix: a PMOS feedback device from VDD and an NMOS sink at the source.
+
+3.10 Body effect of the followers
+   Cause: the source tracks the input with 1/n, about 0.77. Fix: RDEG is sized for that (19 kOhm), so Kv/f0
+   carries n and is no longer a pure resistor ratio.
+
+3.11 Current-starved ring sublinear
+   Cause: f went as I^0.79 (3.13 to 5.43 MHz for 2.5 to 5 uA), because each trip point moves with Vgs(I). Fix:
+   differential stages clamped at VREFP and VREFN by replica-biased followers.
+
+3.12 Fixed-swing ring still sublinear, open
+   Cause: in ring-only runs, 5 to 8.5 uA gave a frequency ratio of 1.58 to 1.64 against 1.70, and the slope at
+   the crossing showed the same shortfall. It did not change with the cmim size, with half the current or with
+   the pair's L. This sets the 2.24 % at tt_1v20_27c.
+
+3.13 Narrow mirror copies in weak inversion
+   Cause: copies 0.25 to 0.5 um wide from 4 to 8 um masters carried far less than their ratio at low current, the
+   restorer never pulled X low, and the phases stopped toggling at -50 mV. Fix: every ring mirror is built from
+   1u/1u units with m.
+
+3.14 One-device restorer
+   Cause: a single NMOS between OP and ON stayed off from body effect (X at 1.15 V or above). Fix: a restorer pair
+   with its own tail, slaved to the ring current.
+
+3.15 Ring at rest after PD release at ss
+   Cause: the symmetric common-mode point held, and a kick timed by PD was lost while the bias ramped up. Fix:
+   MKICK takes about 2 % of the ring current from O0P at all times. It scales with the current, so f stays
+   proportional to the current.
+
+3.16 Newton stall at phase edges with the sampler as load
+   Cause: with the first cut's sampler, whose master latches followed the phases for half of every cycle, all
+   eight D pins went to mid-rail together, or a phase edge fell inside a 0.5 ns step, and the vco and wake
+   benches stopped at ss and ff even with a 0.25 ns largest step. The ring without the sampler never stopped.
+   Fix, partial: the Y sink was raised to half the ring current and a full-swing inverter drives PH. The sampler
+   now follows the phases for 3.6 ns a cycle only (section 5.6).
+
+3.17 f0 spread, open
+   Cause: f0 = I0/(16 C Vsw) carries R0 and the cmim, and measured f0 spreads far wider than the +/-21 % that RC
+   alone explains (vco and wake benches). The switched-capacitor swing reference (swing = I0 R_sc, so f0 =
+   fs Csc/C), clocked by PHI1 and PHI2, is not built.
+
+3.18 Core power
+   Cause: the first sizing took 139 uW for the core at tt. Fix: half the stage currents, 114 uW.
 
 4 Clock, logic and top level
 ============================
@@ -165,6 +281,21 @@ designed, unless an entry names the CI run of the README (section 5).
    benches run at tt and ff. Runs at ss and the whole-modulator run at tt still stop (the latter at 0.50 us), so
    the cause is open and listed in signoff/pending.
 
+4.7 Isolation held high
+   Cause: a clamp to VDD on a line driven from the switched rail forward-biases the drain junction of its
+   unpowered PMOS driver. Fix: every isolated line is held low, and the front-end drivers of P1B and P2B stay
+   always on.
+
+4.8 Phases after a stopped clock
+   Cause: the clock generator's PHI2, CLKC and CLKS are NORs of a clock that stops low, so they would rise between
+   the fall of PD and the release. Fix: ISO takes the place of PD in the clock generator, and power-good is a NOR
+   with PD, so ISO rises as soon as PD does.
+
+4.9 Newton stall as the phases start
+   Cause: the power_ctl bench stopped with 'timestep too small' at node vdd 25 to 35 ns after the first phases, at
+   ff and at ss. Fix, partial: VDD behind 0.1 Ohm, reltol 1e-3 and a 720 ns run. The ff run then completes; the
+   ss run still stops at 592 ns, after every wake figure is taken.
+
 5 Whole-modulator runs
 ======================
 
@@ -199,11 +330,15 @@ diagnosis only, and no figure of a row comes from it. Cycle counts start at the 
 5.5 Breakpoint combs after the CLK edges
    Cause: the failures of 5.3 near the clock edges fall where the step has grown back after the CLK corner.
    Fix: the CLK source of the DC runs carries extra corners on its flat parts, every 0.5 ns from 2.75 to 7 ns
-   after each edge, so the step restarts small before the RC tap moves at any corner. With the first cut's
-   netlist a comb every 0.5 ns over the first 8 ns after both edges ran 12 cycles without a stop, at 324 points,
-   5.4 iterations a point and 55 CPU-s a cycle. A comb every 0.25 ns cost 410 points a cycle for no fewer
-   failures, and a comb after the fall alone left the failures 3.3 to 5.5 ns after the rise. trtol=14 with the
-   combs doubled the failures at the comparators (10 against 2 in 12 cycles), so the default trtol stays.
+   after each edge, so the step restarts small before the RC tap moves at any corner. Each corner of a comb costs
+   about five points. With the first cut's netlist and default trtol, a comb every 0.5 ns over the first 8 ns
+   after both edges ran 12 cycles without a stop, at 324 points, 5.4 iterations a point and 55 CPU-s a cycle; its
+   two Newton failures were both restorer flips in the flat part of the cycle (5.9). A comb every 0.25 ns cost
+   410 points a cycle. A comb after the fall alone, with trtol=14, left three failures 3.3 to 4.9 ns after the
+   rise, two at the comparators and five in the flat part in 12 cycles, and reltol=2e-3 or method=trap, each with
+   trtol=14, ended a run at the comparators within 7 cycles, so trtol stays at its default and reltol at 1e-3.
+   abstol=1e-6 cut the iterations by a third but let Newton fail 1 ns after every other CLK rise, and
+   chgtol=1e-13 stopped a run within a cycle. vntol=1e-4 saved about 2 % of the iterations.
 
 5.6 Sampler flops following the VCO
    Cause: CLKS was low for half of every cycle, so each sampler flop's master latch followed its VCO phase for
@@ -213,11 +348,15 @@ diagnosis only, and no figure of a row comes from it. Cycle counts start at the 
    second bank, which only holds the previous sample, is eight sg13g2_dlhrq_1 latches open during PHI1E
    (96 MOS fewer).
 
-5.7 DAC switch drivers
-   Cause: every DAC unit carried its own AOI and OAI gates to combine its select with the phase (20 MOS a unit,
-   320 in all). Fix: each half of a unit is one PMOS and one NMOS on a common gate, the DAC1 units switch onto
-   reference rails that a phase-2 switch pair connects (cells fe_dac_unit and fe_rail), and a DAC2 unit's gate
-   is one NOR or NAND of its CODE bit with phase 1 (front end 442 to 188 MOS).
+5.7 DAC switch drivers, reverted
+   Cause: every DAC unit carries its own AOI and OAI gates to combine its select with the phase (20 MOS a unit,
+   320 in all). Attempt: each half of a unit as one PMOS and one NMOS on a common gate, the DAC1 units switched
+   onto reference rails that a phase-2 switch pair connects, and a DAC2 unit's gate one NOR or NAND of its CODE
+   bit with phase 1 (front end 442 to 188 MOS). At ss_1v08_m40c the frontend bench then read a tracking error of
+   0.0138 % (row 0.01 %) and a DAC2-to-DAC1 ratio of 1.009, and 1.015 with rail switches of three unit widths
+   instead of eight, against 0.0051 % and 1.0005 with the first units. The rails float at the last reference in
+   phase 1 and touch the input plates, and their switches add to DAC1 what DAC2 does not have. Fix: the first
+   units are kept, and the saving is still open.
 
 5.8 Logic mapped for area, not for MOS
    Cause: ABC minimised the kit's cell area, which favours cells with many small devices. Fix: it maps against a
@@ -226,5 +365,25 @@ diagnosis only, and no figure of a row comes from it. Cycle counts start at the 
 5.9 Restorer flips in long steps
    Cause: with the first cut's VCO, the failures in the flat part of the cycle sat at the cross-coupled restorer
    of a stage (node XB) in 1 ns steps, and two of them ended 12-cycle runs. Fix: the VCO core's stages have no
-   regenerative node (VCO core notes); with it the flat part of the cycle ran at one point a nanosecond and three
-   iterations a point.
+   regenerative node (3.14); with it the flat part of the cycle ran at one point a nanosecond and three
+   iterations a point. A phase edge and the sampler input it drives still failed Newton twice in 24 cycles of
+   1 ns steps, so the largest step of the DC runs is 0.5 ns.
+
+5.10 Sampler flops at the sampling instant, open
+   Cause: the sampler flops take asynchronous VCO phases, so now and then a phase edge falls at the CLKS edge and
+   a flop's latch regenerates from near balance, with a time constant of tens of picoseconds. In the vco bench
+   at ff_1v32_125c with 0.25 ns steps, Newton failed inside a sampler flop 2.5 ns after a CLKS rise, and at the
+   XOR gates and their loads 1.7 ns after PHI1E opened the latches, and the run stopped at 1.09 us. 122-cycle DC
+   runs at tt with the combs of 5.5 ended within 1 us in the same way. The combs bound the step near the clock
+   edges to about 0.2 ns, which is still long against a regenerating latch, and a comb fine enough costs about
+   80 points for each edge. Not fixed: the next attempt is event-driven logic for the sampler, DWA and dither,
+   once the doubling of time points with XSPICE instances is understood.
+
+5.11 Cost of a cycle
+   With the combs of 5.5, a 0.5 ns largest step, the redesigned VCO core and the trimmed DAC units of 5.7, a
+   steady cycle at tt cost about 300 accepted points and 1,500 Newton iterations (three to four a point, with a
+   tail of points that need 20 or more at the clock edges), about 40 CPU-s at about 13 us a MOS and iteration.
+   The committed netlist (2,283 MOS, first-cut DAC units) cost 52 and 53 CPU-s a cycle over the whole of the dc_pos
+   and dc_neg runs at tt, wake and the retries of the stop included, so a run of 122 cycles would take about
+   105 CPU-min against the budget of 30. The flat part of the cycle takes three iterations a point; the first
+   2 ns after each CLK edge take half of all iterations.

@@ -36,8 +36,8 @@ finding in this project, and says so plainly where that part is not built yet.
      - serious
      - An sg13g2_lgcp_1 gate at the CLK pin stops every internal clock under PD. The DWA pointer and dither
        counter are reset under PD.
-     - pd_current row (idle bench, whole modulator started in PD with CLK running). The planted fault that clocks
-       the DWA from the ungated CLK is not built yet (listed).
+     - pd_current row (idle bench, whole modulator started in PD with CLK running). The planted power-down fault,
+       now a slip that leaves the switched domain powered (finding 14), is not built yet (listed).
    * - 3
      - Whole-modulator runs of about 2,200 transistors at about 300 steps a cycle cost 30 CPU-min each, and CI
        would not fit 120 minutes on two cores.
@@ -148,3 +148,142 @@ the case is covered.
      - In phi1 half of each side's DAC2 units sit at VREFP and half at VREFN, the same on both sides, so each
        unit pair has one plate at each reference in both phases. Every OTA bench runs at VCMI.
      - frontend bench; dc_pos and dc_neg print the summing-node common mode against VCMI (sum_cm_mv).
+
+3 Findings of the review of the first cut
+=========================================
+
+The first transistor-level cut was read and run block by block, one corner at a time. The cases below were found
+in its netlists, waveforms, stimuli and loads, and in the causes of the runs that stopped. The last column says
+what covers each now, and plainly where that is not built yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 9 30 27
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix or reason
+     - Covered by
+   * - 10
+     - Every whole-modulator run stopped with 'timestep too small' after 0.1 to 1.9 us. The kit's OSDI models have
+       no voltage limiting, a kit-cell edge inside a long step sends Newton away, and ngspice 45 retries from the
+       diverged iterate until it is NaN.
+     - serious
+     - Breakpoint combs on the CLK source after each edge, a 0.5 ns largest step, a sampler that follows the VCO
+       phases for 3.6 ns a cycle instead of 25 ns, and a VCO core with no regenerative node (design notes, section
+       5). Newton still fails at a sampler flop that samples a phase edge, and at clock-driven kit-cell edges in
+       steps of 0.25 to 0.5 ns, so runs at tt and ff still stop within about 1 us.
+     - dc_pos and dc_neg at every corner and sample in CI: pending (signoff/pending, sim:newton_stall). The runs
+       print points, rejections, iterations and CPU a cycle.
+   * - 11
+     - A whole-modulator run cost 40 to 48 CPU-s a cycle with 2,371 MOS, so ten runs did not fit CI.
+     - serious
+     - The DC deck no longer simulates twice; second sampler bank as latches (96 MOS fewer); logic mapped for the
+       fewest MOS (34 fewer). Trimmed DAC drivers saved 254 MOS but cost tracking and DAC weight at ss and were
+       reverted. A cycle at tt costs about 40 CPU-s, 80 CPU-min a run.
+     - points_per_cycle, iterations_per_cycle and cpu_s_per_cycle of every dc run; README section 5; budget:cpu and
+       budget:transistors in signoff/pending.
+   * - 12
+     - Block benches fed ideal 10 uA currents and a 0.3 V VCMI. On the bias cell the OTA had 39.8 dB at ff and a
+       phi2 time constant of 3.1 ns at ss.
+     - serious
+     - Every block bench instantiates the bias cell. The bias core now sets I = Vgs/R, so the current spreads only
+       10.1 to 11.1 uA and VCMI 0.29 to 0.30 V, and the OTA keeps 52.4 dB or more at every corner on it. The 60 dB
+       design target and the 3 ns phi2 time constant at ff are not reached.
+     - ota, ota_offset, frontend, integrator_wake, startup, vco and wake benches with the bias cell at every
+       corner; review:ota_gain_target in signoff/pending.
+   * - 13
+     - The VCO stopped at -50 mV at tt because the restorer's fixed pull-up overpowered the ring, and Kv came from
+       a
+       weak-inversion pair that goes as 1/T.
+     - serious
+     - New VCO core: I0 = (VREFP - VREFN)/R0, V-to-I of constant-current followers with rppd degeneration, fixed-
+       swing differential ring, restorer slaved to the ring current, no node beyond a rail. INL is 2.10 % at tt and
+       3.95 % at ss (the ring stays sublinear), and f0 spreads from 3.6 to 8.3 MHz.
+     - vco bench with the bias cell at every corner (vco_linearity pending); wake bench; review:f0_window,
+       review:vco_ceiling and review:loop_gain in signoff/pending.
+   * - 14
+     - Power-down current 7.56 uA at ff, 3.9 uA of it in standard cells.
+     - serious
+     - Bias, OTA, CMFB and integrator under PD cut from 1.35 to 0.27 uA at ff with short footers and switches. The
+       always-on power control (header, power-good, clock gate, release flops, isolation clamps) is built and
+       benched alone (0.49 uA at ff) but not wired into the top level, and the new VCO core draws 2.36 uA under PD.
+     - pd_current row on the idle bench (8.30 uA at ff, pending); power_ctl bench outside CI; review:pd_domain in
+       signoff/pending. The planted PD fault is not built yet.
+   * - 15
+     - Comparator offset sigma about 10.7 mV, which uses the whole allowance between the residue and the VCO
+       window.
+     - moderate
+     - Input pairs 12u/0.3u and latch pairs 8u/0.3u: 5.8 mV sigma over ten seeds, with up to 6.8 mV of kickback
+       error on the outer thresholds.
+     - make flash-mismatch (flash bench over ten seeds at tt, recorded in doc/long_runs.rst);
+       review:comparator_offset in signoff/pending; dc mismatch rows (pending).
+   * - 16
+     - No estimated wire loads above the leaf cells, and the integrator loaded by 50 fF a side instead of the
+       V-to-I input.
+     - moderate
+     - The integrator is loaded by the V-to-I input (110 to 122 fF a side) and the OTA benches carry estimated
+       loads on the summing nodes, VCMI line and phase lines, and the VCO core on its ring links and phase lines.
+       The front end's top plates and the ladder taps carry none yet.
+     - ota, integrator_wake, vco and wake benches. The remaining wire loads are not built yet.
+   * - 17
+     - The bias start-up kept 0.28 to 1.06 uA flowing after start-up and kicked node SU to -0.49 V when PD fell.
+     - moderate
+     - A start-up latch drives the injection device and draws only leakage once the core runs; SU is held at VSS
+       under PD and stays above -2.3 mV.
+     - startup bench (10.1 to 11.1 uA after both ramps at every corner); wake bench.
+
+4 Findings of the review of the revised plan
+============================================
+
+The plan revised after the first cut was reviewed once more by hand calculation against its own figures.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 9 30 27
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix or reason
+     - Covered by
+   * - 18
+     - With Kv/f0 of 14 /V and f0 10 % high, +50 mV asks for more than the ceiling, and a tail that is also the
+       ceiling steers the pair fully inside +/-50 mV (3.4 to 4.1 % INL).
+     - serious
+     - The V-to-I takes its slope from rppd degeneration between two constant-current followers, so it never steers
+       fully; the ceiling is 9.16 MHz (1.74 f0) at tt but 13.2 MHz at ff.
+     - vco bench at every corner: inl_pct, f0_mhz, kv_mhz_per_v, fmax_mhz (review:vco_ceiling pending).
+   * - 19
+     - I0 from the beta multiplier puts the loop gain at 1.46 at ss and 0.68 at ff.
+     - serious
+     - I0 comes from (VREFP - VREFN) across an rppd, never from the bias. Kv/f0 is 12.3 /V at tt and 13.2 /V at ss,
+       but the loop gain is 0.68 at ss, because f0 itself spreads (the switched-capacitor swing reference is not
+       built).
+     - vco bench prints kv_over_f0_per_v and loop_gain at every corner; review:loop_gain in signoff/pending.
+   * - 20
+     - PD falling while CLK is low lets the clock gate pass an edge before the switched rail is up, and the
+       release count can start from a half-powered state.
+     - serious
+     - The power control block opens the clock gate only on an always-on power-good of the switched rail and
+       releases resets and isolation at the second gated clock (55 ns after PD falls); no clock pulse over 15 mV
+       reaches the switched domain before power-good. It is not wired into the top level yet.
+     - power_ctl bench at the three corners, outside CI; the wake bench and the PD-exit run on the whole modulator
+       are not built on it yet (review:pd_domain).
+   * - 21
+     - At the measured cost of a Newton iteration, the 30 CPU-min budget allows only 1,560 to 1,870 MOS and three
+       iterations at 250 points a cycle.
+     - serious
+     - 2,283 MOS in the whole-run netlist (2,371 before), about 300 points and 1,500 iterations a cycle; the dc
+       benches are stopped at 30 minutes in CI so that CI keeps its time, and their rows stay pending.
+     - dc runs print their cost; make count; README section 5; budget rows in signoff/pending.
+   * - 22
+     - A gated lgcp_1 still takes about 0.3 uA from a running CLK at ff, and about 35 isolation lines add 9 to
+       28 nA each.
+     - moderate
+     - In the power control block an always-on NAND stops CLK at the pin ahead of the gate (0.1 nA from the CLK pin
+       at ff), and seven NMOS clamps isolate the phase and dither lines: 0.30 uA of always-on logic and 0.21 uA of
+       header at ff, inside the 0.65 and 0.3 uA budgets.
+     - power_ctl bench prints each domain's current; pd_current on the whole modulator once the domain is wired
+       (pending).

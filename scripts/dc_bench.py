@@ -34,11 +34,11 @@ OVERLOAD_CYCLES = 100
 BITS = [f"therm{i}" for i in range(7)] + [f"code{i}" for i in range(8)]
 
 # Breakpoint combs after the CLK edges: start, end and spacing, in seconds after the rise and after the fall.
-# The RC tap of the delay line falls 3.2 to 5.5 ns after the CLK fall over the corners, and phase 2, the sampler,
-# the dither counter, the DAC drivers and the rails all switch on it. Each breakpoint restarts the time step
+# The RC tap of the delay line moves 3.2 to 5.5 ns after each CLK edge over the corners, and the phases, the
+# sampler, the logic, the DAC drivers and the rails all switch on it. Each breakpoint restarts the time step
 # small, so no kit-cell edge there falls inside a long step: the OSDI models have no voltage limiting, so a long
 # step across such an edge sends Newton away, and ngspice retries from the diverged iterate.
-COMB = {"rise": (), "fall": ((2.75e-9, 7.0e-9, 0.5e-9),)}
+COMB = {"rise": ((2.75e-9, 7.0e-9, 0.5e-9),), "fall": ((2.75e-9, 7.0e-9, 0.5e-9),)}
 
 
 class Run:
@@ -135,11 +135,12 @@ xdut vdd 0 inp inn vrefp vrefn vcm clk pd
 {chr(10).join(f'xload{i} load{i} {bit} vdd 0 sg13g2_inv_1' for i, bit in enumerate(BITS))}
 {preset}
 
-* KLU for the large matrix. trtol=14 gave the same codes as a tight reference run with fewer points.
-.option klu reltol=1e-3 trtol=14
+* KLU for the large matrix. vntol of 0.1 mV lets the many nodes near a rail converge a Newton iteration sooner,
+* and the 0.5 ns largest step keeps the VCO phase edges and the sampler inputs they flip inside short steps.
+.option klu reltol=1e-3 vntol=1e-4
 .control
 save {' '.join(BITS)} vdd vcm vrefp vrefn xdut.sump xdut.sumn xdut.vcmi i(vsupply) i(vvcm) i(vvrefp) i(vvrefn)
-tran 1n {run.stop() * 1e9:.1f}n
+tran 0.5n {run.stop() * 1e9:.1f}n
 let supply_power = -v(vdd)*i(vsupply)
 let vcm_power = -v(vcm)*i(vvcm)
 let vrefp_power = -v(vrefp)*i(vvrefp)

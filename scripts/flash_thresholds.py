@@ -3,6 +3,7 @@
 # flash_thresholds.py   flash thresholds from the flash bench sweep
 # ------------------------------------------------------------------------------
 
+import glob
 import os
 import sys
 
@@ -14,8 +15,9 @@ SETTLED = 33e-9
 # thresholds in steps of span / 32 (12.5 mV), dither for DITH = 0..3
 DITHER_STEPS = (-3, 1, -1, 3)
 STEPS = 32
-WINDOW = 6e-3
-OVERLAP = 3.1e-3
+SWEPT = (0, 6)
+WINDOW = 24e-3
+OVERLAP = 5.1e-3
 COLUMNS = ("vin", "span", "dith0", "dith1") + tuple(f"therm{i}" for i in range(7))
 
 
@@ -60,7 +62,7 @@ def thresholds(vin, span, code, therm):
         if not mask.any():
             continue
         reference = span[mask].mean()
-        for i in range(7):
+        for i in SWEPT:
             ideal = (8 * (i - 3) + DITHER_STEPS[c]) * reference / STEPS
             near = mask & (np.abs(vin - ideal) <= WINDOW)
             if near.sum() < 3:
@@ -74,14 +76,58 @@ def thresholds(vin, span, code, therm):
             yield i, c, 0.5 * (low.max() + high.min()), ideal
 
 
-def main():
-    folder = os.environ.get("SIGNOFF_DIR", ".")
-    try:
-        time, traces = load(os.path.join(folder, "flash_sweep.txt"))
-        found = list(thresholds(*sample(time, traces)))
-        codes = {c for _, c, _, _ in found}
+def measure(path):
+    """Thresholds of one sweep, checked for every DITH code and swept comparator."""
+    time, traces = load(path)
+    found = list(thresholds(*sample(time, traces)))
+    for i in SWEPT:
+        codes = {c for k, c, _, _ in found if k == i}
         if len(codes) < 4:
-            raise SweepError(f"thresholds found at DITH codes {sorted(codes)} only")
+            raise SweepError(f"{path}: comparator {i} has thresholds at DITH codes {sorted(codes)} only")
+    return found
+
+
+def offsets(found):
+    """Mean threshold error of each swept comparator over the DITH codes."""
+    return {i: float(np.mean([m - d for k, _, m, d in found if k == i])) for i in SWEPT}
+
+
+def summary(folder):
+    """Offsets of every sample run under a signoff output folder, and their sigma.
+
+    The sigma is pooled about each comparator's own mean, because the outer
+    thresholds carry systematic errors of opposite sign.
+    """
+    paths = sorted(glob.glob(os.path.join(folder, "**", "flash_sweep.txt"), recursive=True))
+    if len(paths) < 2:
+        raise SweepError(f"{folder}: {len(paths)} sweeps found, at least 2 needed")
+    values = {i: [] for i in SWEPT}
+    for path in paths:
+        found = measure(path)
+        worst = max((m - d for _, _, m, d in found), key=abs)
+        shift = offsets(found)
+        for i, value in shift.items():
+            values[i].append(value)
+        run = os.path.basename(os.path.dirname(path))
+        text = "  ".join(f"comparator {i} {v * 1e3:7.2f} mV" for i, v in shift.items())
+        print(f"{run}: {text}  worst threshold error {worst * 1e3:7.2f} mV")
+    squares = sum(float(np.sum((np.array(v) - np.mean(v)) ** 2)) for v in values.values())
+    count = sum(len(v) for v in values.values())
+    for i, v in values.items():
+        print(f"offset{i}_mean_mv = {np.mean(v) * 1e3:.3f}")
+    print(f"offset_sigma_mv = {np.sqrt(squares / (count - len(values))) * 1e3:.3f}")
+    print(f"offset_count = {count}")
+
+
+def main(argv=None):
+    argv = sys.argv[1:] if argv is None else argv
+    try:
+        if argv[:1] == ["--summary"]:
+            if len(argv) != 2:
+                raise SweepError("usage: flash_thresholds.py --summary FOLDER")
+            summary(argv[1])
+            return 0
+        found = measure(os.path.join(os.environ.get("SIGNOFF_DIR", "."), "flash_sweep.txt"))
     except SweepError as error:
         print(f"flash_thresholds: {error}", file=sys.stderr)
         return 1
@@ -93,6 +139,8 @@ def main():
     print(f"thr_error_mv = {abs(worst) * 1e3:.3f}")
     print(f"thr_shift_mv = {worst * 1e3:.3f}")
     print(f"thr_count = {len(found)}")
+    for i, value in offsets(found).items():
+        print(f"offset{i}_mv = {value * 1e3:.3f}")
     return 0
 
 

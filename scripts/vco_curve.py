@@ -16,6 +16,11 @@ LEVEL_TOLERANCE_V = 0.5e-3
 FIT_LIMIT_V = 0.050
 TOP_LEVEL_V = 0.075
 
+# stage-2 loop: Cs/Ci, DAC2 step, sampling period
+CAP_RATIO = 24 / 135
+DAC_STEP_V = 0.1
+PERIOD_S = 1 / FS_HZ
+
 
 class CurveError(Exception):
     pass
@@ -120,10 +125,14 @@ def figures(rows):
     if abs(vin[zero]) > LEVEL_TOLERANCE_V or abs(vin[top] - TOP_LEVEL_V) > LEVEL_TOLERANCE_V:
         raise CurveError("levels at 0 and +75 mV are required")
     f0 = freq[zero]
+    if f0 <= 0:
+        raise CurveError("the ring does not run at 0 mV")
     return {
         "inl_pct": 100 * inl,
         "f0_mhz": f0 / 1e6,
         "kv_mhz_per_v": slope / 1e6,
+        "kv_over_f0_per_v": slope / f0,
+        "loop_gain": CAP_RATIO * DAC_STEP_V * 2 * PHASES * slope * PERIOD_S,
         "op_mv": 1e3 * (FS_HZ / 4 - f0) / slope,
         "fmax_mhz": freq[top] / 1e6,
     }

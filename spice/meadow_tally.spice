@@ -33,8 +33,8 @@ xlogic     PHI2 PD THERM0 THERM1 THERM2 THERM3 THERM4 THERM5 THERM6
 
 * stage 2: integrator and VCO quantizer
 xintegrate SUMP SUMN OUTP OUTN VCM VCMI PHI1 PHI2 CIRST NB PB PD VDD VSS integrator
-xvco       OUTP OUTN VREFP VREFN NB PB PD PH0 PH1 PH2 PH3 PH4 PH5 PH6 PH7 VDD VSS vco_core
-xsample    CLKS PH0 PH1 PH2 PH3 PH4 PH5 PH6 PH7 PD
+xvco       OUTP OUTN VREFP VREFN PB PD PH0 PH1 PH2 PH3 PH4 PH5 PH6 PH7 VDD VSS vco_core
+xsample    CLKS PHI1E PH0 PH1 PH2 PH3 PH4 PH5 PH6 PH7 PD
 +          CODE0 CODE1 CODE2 CODE3 CODE4 CODE5 CODE6 CODE7 VDD VSS sampler
 
 .ends meadow_tally

@@ -57,6 +57,8 @@ def test_straight_line(tmp_path, monkeypatch, capsys):
     assert code == 0
     assert figures["kv_mhz_per_v"] == pytest.approx(70, rel=2e-3)
     assert figures["f0_mhz"] == pytest.approx(5, rel=1e-3)
+    assert figures["kv_over_f0_per_v"] == pytest.approx(14, rel=2e-3)
+    assert figures["loop_gain"] == pytest.approx(24 / 135 * 0.1 * 16 * 70e6 * 50e-9, rel=2e-3)
     assert figures["inl_pct"] < 0.05
     assert abs(figures["op_mv"]) < 0.1
     assert figures["fmax_mhz"] == pytest.approx(10.25, rel=1e-3)
@@ -99,6 +101,14 @@ def test_worst_deviation_either_sign(tmp_path, monkeypatch, capsys, sign):
     code, figures = run(tmp_path, monkeypatch, capsys, trace(SCHEDULE, bumped))
     assert code == 0
     assert figures["inl_pct"] == pytest.approx(expected, rel=0.02)
+
+
+def test_steeper_curve_raises_loop_gain(tmp_path, monkeypatch, capsys):
+    code, figures = run(tmp_path, monkeypatch, capsys, trace(SCHEDULE, lambda v: max(5e6 + 90e6 * v, 0.2e6)))
+    assert code == 0
+    assert figures["kv_mhz_per_v"] == pytest.approx(90, rel=2e-3)
+    assert figures["kv_over_f0_per_v"] == pytest.approx(18, rel=2e-3)
+    assert figures["loop_gain"] == pytest.approx(24 / 135 * 0.1 * 16 * 90e6 * 50e-9, rel=2e-3)
 
 
 def test_start_up_level_is_replaced(tmp_path, monkeypatch, capsys):

@@ -22,47 +22,56 @@ where k is the number of ones in THERM and count the number of ones in CODE.
 
 ## 1 Results
 
-The table below gives the first transistor-level cut. Every figure comes from the schematic (no block is drawn
-yet), from the bench and corner named, in the runs listed in section 5. Rows that are not met, or not measured,
-are listed in signoff/pending with their reasons.
+The table below gives the second transistor-level cut, in which every block bench takes its bias from the bias cell
+and its load from the next stage. Every figure comes from the schematic (no block is drawn yet), from the bench and
+corner named, in the runs listed at the end of section 5. Rows that are not met, or not measured, are listed in
+signoff/pending with their reasons.
 
 | Row (limit) | tt_1v20_27c | ss_1v08_m40c | ff_1v32_125c | Bench | Run | Status |
 |---|---|---|---|---|---|---|
-| dc_pos_typical, dc_pos (within +/-1 % of span) | stopped at 0.49 us | stopped at 0.14 us | stopped at 0.29 us | dc_pos | CI | pending |
-| dc_neg_typical, dc_neg (within +/-1 % of span) | stopped at 0.24 us; 1.9 us in R5 | stopped at 0.12 us | stopped | dc_neg | CI, R5 | pending |
-| dc_pos_mismatch, dc_neg_mismatch (2 samples) | stopped at 0.14 to 0.34 us | | | dc_pos, dc_neg | CI | pending |
-| power (at most 1.2 mW, tt) | not measured | | | dc_pos | CI | pending |
-| pd_current (at most 2 uA, ff) | | | 7.56 uA | idle | CI | missed, pending |
-| sampling_cap (at least 0.5 pF) | 0.998 pF | 1.097 pF | 0.906 pF | frontend | CI | met |
-| input_switch (at most 0.01 %) | 4.9e-5 % | 8.4e-4 % | 7.6e-4 % | frontend | CI | met |
-| ota_gain (at least 46 dB) | 56.4 dB | 57.6 dB | 52.3 dB | ota | CI | met |
-| ota_phase_margin (at least 60 deg, phi1 and phi2) | 66.0, 82.8 | 66.0, 82.0 | 66.1, 81.9 | ota | CI | met |
-| ota_cm_phase_margin (at least 60 deg, phi1 and phi2) | 88.3, 88.9 | 75.7, 86.0 | 88.8, 92.0 | ota | CI | met |
-| ota_offset (sigma at most 1 mV, 30 samples) | 0.544 mV | | | ota_offset | CI | met |
-| vco_linearity (at most 1 %) | 7.18 % | stopped at 0.38 us | 0.69 % | vco | CI | missed, pending |
-| wake (at most 1 us) | 0.494 us | 0.625 us | 0.433 us | wake | CI | met |
-| bias_startup (at least 1 uA, 10 us and 1 ms ramps) | 11.87, 11.87 uA | 7.44, 7.44 uA | 19.49, 19.49 uA | startup | CI | met |
+| dc_pos_typical, dc_pos (within +/-1 % of span) | stopped at 0.34 us (cycle 4.6) | not run to the end | stopped at 0.27 us (12-cycle run, R7) | dc_pos | R6, R7 | pending |
+| dc_neg_typical, dc_neg (within +/-1 % of span) | stopped at 0.66 us (cycle 11.1) | not run to the end | not run | dc_neg | R6 | pending |
+| dc_pos_mismatch, dc_neg_mismatch (2 samples) | not run outside CI | | | dc_pos, dc_neg | | pending |
+| power (at most 1.2 mW, tt) | not measured | | | dc_pos | | pending |
+| pd_current (at most 2 uA, ff) | | | 8.30 uA | idle | R6 | pending |
+| sampling_cap (at least 0.5 pF) | 1.002 pF | 1.097 pF | 0.903 pF | frontend | R6 | met |
+| input_switch (at most 0.01 %) | 0.00039 % | 0.0067 % | 0.00084 % | frontend | R6 | met |
+| ota_gain (at least 46 dB) | 56.4 dB | 57.8 dB | 52.4 dB | ota | R5 | met |
+| ota_phase_margin (at least 60 deg, phi1 and phi2) | 68.7, 83.2 | 68.5, 82.4 | 69.0, 82.4 | ota | R5 | met |
+| ota_cm_phase_margin (at least 60 deg, phi1 and phi2) | 90.5, 88.9 | 88.4, 75.6 | 91.4, 91.5 | ota | R5 | met |
+| ota_offset (sigma at most 1 mV, 30 samples) | 0.613 mV | | | ota_offset | R5 | met |
+| vco_linearity (at most 1 %) | 2.10 % | 3.95 % | stopped at 1.09 us | vco | R6 | missed, pending |
+| wake (at most 1 us) | 0.410 us | 0.569 us | count 6.28, outside 2..6 | wake | R6 | pending |
+| bias_startup (at least 1 uA, 10 us and 1 ms ramps) | 11.07, 11.07 uA | 11.08, 11.08 uA | 10.08, 10.08 uA | startup | R5 | met |
 | sndr, model_agreement, logic, flow rows | | | | | | not built, pending |
 
 Further figures of the same runs follow. They are printed by the benches but judged by no row.
 
 | Figure | tt_1v20_27c | ss_1v08_m40c | ff_1v32_125c | Bench | Run |
 |---|---|---|---|---|---|
-| DAC2-to-DAC1 unit charge ratio | 1.0001 | 1.0006 | 0.99997 | frontend | CI |
-| OTA unity-gain frequency, phi2 network | 63.5 MHz | 70.2 MHz | 54.9 MHz | ota | CI |
-| OTA input noise, 10 Hz to 100 kHz (estimate from .noise) | 13.6 uV | 12.0 uV | 15.9 uV | ota | CI |
-| VCO f0 | 5.00 MHz | 4.45 MHz (wake) | 5.14 MHz | vco, wake | CI |
-| VCO Kv (fit over +/-50 mV) | 82.1 MHz/V | stopped | 48.1 MHz/V | vco | CI |
-| VCO frequency at +75 mV (ceiling) | 8.94 MHz | stopped | 8.05 MHz | vco | CI |
-| flash threshold error, worst of comparators 0 and 6 | 0.97 mV | 3.82 mV | 0.97 mV | flash | R2 |
-| flash decision time at 12.5 mV overdrive | 0.45 ns | 0.85 ns | 0.30 ns | flash | R2 |
+| NB copy of the bias cell | 11.07 uA | 11.08 uA | 10.08 uA | startup | R5 |
+| VCMI | 0.300 V | 0.288 V | 0.290 V | ota (operating point) | R5 |
+| OTA and CMFB power | 307 uW | 246 uW | 341 uW | ota_offset | R5 |
+| OTA phi2 time constant | 2.76 ns | 2.58 ns | 3.29 ns | ota | R5 |
+| OTA input noise, 10 Hz to 100 kHz (estimate from .noise) | 13.6 uV | 11.9 uV | 15.8 uV | ota | R5 |
+| V-to-I input capacitance a side | 114.6 fF | 109.0 fF | 121.8 fF | ota | R5 |
+| DAC2-to-DAC1 unit charge ratio | 1.0000 | 0.99997 | 0.99865 | frontend | R6 |
+| VCO f0 | 5.25 MHz | 3.64 MHz | about 8.3 MHz before the stop | vco | R6, R3 |
+| VCO Kv (fit over +/-50 mV), Kv/f0 | 64.5 MHz/V, 12.3 /V | 48.1 MHz/V, 13.2 /V | | vco | R6 |
+| Loop gain a g | 0.92 | 0.68 | | vco | R6 |
+| VCO frequency at +75 mV (ceiling) | 9.16 MHz | 6.01 MHz | 13.2 MHz | vco | R6, R3 |
+| VCO core and sampler power | 115 and 12 uW | 80 and 8 uW | | vco | R6 |
+| Comparator offset sigma, comparators 0 and 6, ten seeds | 5.8 mV | | | flash | R4 |
+| Flash decision time at 12.5 mV overdrive | 0.57 ns | 1.04 ns | | flash | R4 |
+| Power control alone: PD current from VDD, CLK running | 0.003 uA | 0.001 uA | 0.49 uA | power_ctl | R4 |
+| Power control alone: release after PD falls | 55.1 ns | 55.4 ns | 54.9 ns | power_ctl | R4 |
 
-The whole modulator converts. In R5 the -half-scale run went 35 cycles before its stall, with the flash code
-alternating between 1 and 2 under the dither and the VCO count between 3 and 6; the recombined output averaged
--4.20 LSB over cycles 11 to 35 (-0.210 V for -0.200 V, -1.25 % of span). That window is far shorter than the
-rows' 100 cycles, so the figure judges nothing. At tt the VCO stops below about -40 mV with the sampler as load
-(f = 0 at -50 mV), which sets the 7.18 %. The runs marked 'stopped' ended with ngspice's 'timestep too small' at
-node vdd, a Newton iterate gone NaN (design notes, sections 3.4 and 4.6), which is open in signoff/pending.
+Every block bench now runs on the bias cell, and so does the wake bench's VCO. The rows that read met on ideal bias
+sources in the first cut stay met on the bias cell, whose current no longer spreads (10.1 to 11.1 uA where the beta
+multiplier gave 7.4 to 19.5 uA). The redesigned VCO core misses its row, and at ff it runs so fast that the wake
+bench's count check fails where the first cut passed. The whole modulator converts (a 12-cycle run at tt averaged
++4.45 LSB over cycles 2 to 12 for +4.00, R7), but no run has yet reached its averaging window: section 5 gives the
+cost and the Newton failures that remain.
 
 ## 2 Running
 
@@ -72,15 +81,17 @@ xschem cells, the mapped logic).
 | Command | What it does |
 |---|---|
 | `make dc` | the main job: the whole modulator on transistors at the typical corner, converting +half and -half scale for 120 cycles (dc_pos and dc_neg) |
-| `make test` | the tests of the measurement scripts and the netlist converter |
+| `make test` | the tests of the measurement scripts, the netlist converter and the Liberty writer |
 
 Other targets: `make netlists`, `make logic`, `make count` (MOS in the whole netlist), `make signoff` (every row),
-`make overload` and `make pd-exit` (long runs outside CI), `make ci`.
+`make overload` and `make pd-exit` (long runs outside CI), `make flash-mismatch` (the flash bench over ten
+mismatch seeds at tt), `make power-ctl` (the power control block alone at the three corners), `make ci`.
 
 The project needs `signoff`, the sign-off command installed on the machine (`signoff help`). It runs every bench
 at the corners and mismatch samples of the specification and judges each row. Its last line is the verdict, and
 only SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that failed is on the list in
-signoff/pending, which CI prints.
+signoff/pending, which CI prints. Two configurations are signed off: signoff/meadow_tally.toml (the modulator)
+and signoff/vco_core.toml (the VCO core, which is not drawn yet).
 
 ## 3 Ports
 
@@ -94,59 +105,60 @@ The macro's ports are listed below in the order of the top-level subcircuit (spi
 | VCM | input | common mode, VDD/2, output common mode of the integrator |
 | CLK | input | 20 MHz sampling clock |
 | PD | input | power-down, active high; stops every internal clock |
-| THERM0 to THERM6 | output | flash thermometer code, valid from about 28 ns after the CLK rise |
-| CODE0 to CODE7 | output | VCO XOR code, valid from about 26 ns after the CLK rise |
+| THERM0 to THERM6 | output | flash thermometer code, valid from about 28 ns after the CLK rise until the next decision |
+| CODE0 to CODE7 | output | VCO XOR code, valid from about 4 ns after the CLK fall (3 to 6 ns over the corners) until the RC tap of the clock generator moves after the next CLK rise (3.2 to 5.5 ns) |
 
 ## 4 Blocks
 
 The leaf cells are xschem schematics in cells/, netlisted by the build; the levels above them are hand-written
-SPICE in spice/. The control logic is SystemVerilog in rtl/, mapped to sg13g2 cells by Yosys and converted to a
-SPICE subcircuit (build/logic/mod_logic.spice, generated).
+SPICE in spice/. The control logic is SystemVerilog in rtl/, mapped to sg13g2 cells by Yosys for the fewest MOS
+and converted to a SPICE subcircuit (build/logic/mod_logic.spice, generated).
 
-The blocks and their MOS counts (make count) are listed below. The whole netlist holds 2,371 MOS, over the
-2,200 that the CPU budget of a whole-modulator run assumed.
+The blocks and their MOS counts (make count) are listed below. The whole netlist holds 2,283 MOS against the
+1,800 that the CPU budget of a whole-modulator run allows.
 
 | Block | Files | MOS | Contents |
 |---|---|---|---|
-| Clock | spice/clkgen.spice | 112 | sg13g2_lgcp_1 gate enabled by PD low, one delay line of about 3.8 ns (three delay cells, then an rppd-cap_cmim RC) whose taps give both non-overlap gaps, PHI1E/PHI1, PHI2E/PHI2, CLKC and CLKS |
-| Bias | cells/bias.sch | 20 | beta multiplier on rppd with start-up and PD, 10 uA mirror gates NB and PB, VCMI of about 0.30 V with a cap_cmim reservoir |
+| Clock | spice/clkgen.spice | 114 | sg13g2_lgcp_1 gate enabled by PD low, one delay line of about 3.8 ns (three delay cells, then an rppd-cap_cmim RC) whose taps give both non-overlap gaps, PHI1E/PHI1, PHI2E/PHI2, CLKC, and CLKS, which is low only between the CLK fall and the RC tap |
+| Bias | cells/bias.sch | 28 | current set by one NMOS threshold across an rppd (10.1 to 11.1 uA over the corners), a start-up latch that draws nothing once the core runs, PD switches and footers, 10 uA mirror gates NB and PB, VCMI of about 0.30 V from a follower with a cap_cmim reservoir |
 | Front end | spice/frontend.spice, cells/fe_*.sch | 442 | one bootstrap circuit a side driving the 8 input switches, 8 Cs units and 8 DAC2 units a side (3 cap_cmim cells each, one differential unit cell for both DACs), top-plate switches to VCMI and the summing nodes |
-| Flash | spice/flash.spice, cells/fl_*.sch | 332 | 7 StrongARM comparators with NOR latches, 64-segment rppd ladder opened by PD, two 4:1 tap muxes a comparator moving both references by half the dither |
-| Logic | rtl/*.sv, build/logic/mod_logic.spice | 662 | DWA pointer p = (p + k) mod 7 advanced at the fall of PHI2, rotator, 2-bit dither counter advanced at its rise, Ci release two cycles after wake; 58 sg13g2 cells |
-| Integrator | spice/integrator.spice, cells/ota.sch, cells/cmfb.sch, cells/int_ci.sch | 58 | folded-cascode OTA with PMOS input pair, switched-capacitor CMFB, Ci of 135 cells a side, reset switches |
-| VCO core | spice/vco_core.spice, cells/vco_*.sch | 151 | reference current (VREFP - VREFN) across 80 kOhm rppd, V-to-I with a weak-inversion expansion pair and a min() ceiling, 8 current-fed differential stages with restorers |
-| Sampler | spice/sampler.spice | 594 | 16 sg13g2_dfrbpq_1 and 8 sg13g2_xor2_1, reset under PD |
+| Flash | spice/flash.spice, cells/fl_*.sch | 332 | 7 StrongARM comparators (12u/0.3u input pairs, 8u/0.3u latch, stacked tail) with NOR latches, 64-segment rppd ladder opened by PD, two 4:1 tap muxes a comparator moving both references by half the dither |
+| Logic | rtl/*.sv, build/logic/mod_logic.spice | 628 | DWA pointer p = (p + k) mod 7 advanced at the fall of PHI2, rotator, 2-bit dither counter advanced at its rise, Ci release two cycles after wake |
+| Integrator | spice/integrator.spice, cells/ota.sch, cells/cmfb.sch, cells/int_ci.sch | 59 | folded-cascode OTA with PMOS input pair and short PD footers, switched-capacitor CMFB, Ci of 135 cells a side, reset switches |
+| VCO core | spice/vco_core.spice, cells/vco_*.sch | 182 | I0 = (VREFP - VREFN)/80 kOhm, V-to-I of two constant-current followers with rppd degeneration between their sources, 8 differential stages clamped to a swing of VREFP - VREFN with a cap_cmim across each, restorer pair and phase driver slaved to the ring current |
+| Sampler | spice/sampler.spice | 498 | 8 sg13g2_dfrbpq_1 on CLKS, 8 sg13g2_dlhrq_1 latches holding the previous sample (open during PHI1E) and 8 sg13g2_xor2_1, reset under PD |
+| Power control | spice/power_ctl.spice | 111 | always-on NAND on CLK, PMOS header of a switched rail with 9.6 pF of decap, power-good, clock gate, two release flops and isolation clamps; benched alone, not wired into the top level yet |
 
 ## 5 CPU cost
 
-The cost of a whole-modulator run was measured from the dc runs, all of which stopped early with the Newton
-stall of design notes section 4.6, so the cost of the full 122 cycles is extrapolated from the cycles that ran.
-The table gives each corner that ran long enough to count.
+A whole-modulator run is a transient of 122 cycles (6.16 us) through the kit's PSP and r3_cmc models in ngspice,
+from $SIGNOFF_HEADER and $SIGNOFF_NETLIST. The CLK source carries breakpoint combs after each edge (design notes,
+section 5), every run prints its points, rejected points, Newton iterations and CPU time a cycle, and it writes a
+histogram of its points over the cycle (points.txt in its run folder). The table gives the cost per corner of the
+runs made so far; no corner has yet run its 122 cycles.
 
-| Quantity | tt_1v20_27c, dc_neg, R5 | ff_1v32_125c, dc_pos, CI | ss_1v08_m40c, CI |
-|---|---|---|---|
-| cycles run after wake before the stall | 36.3 | 3.6 | under 1 |
-| accepted time steps a cycle | 257 | 240 | not measured |
-| Newton iterations a time step, rejected steps included | 5.7 | 7.0 | not measured |
-| CPU seconds a cycle (one thread) | 54 | 81 | not measured |
-| CPU minutes for 122 cycles, extrapolated | 110 | 165 | not measured |
+| Quantity | tt_1v20_27c, dc_pos, R6 | tt_1v20_27c, dc_neg, R6 | ss_1v08_m40c, R7 | ff_1v32_125c, R7 |
+|---|---|---|---|---|
+| cycles run after wake before the stop | 4.6 (Newton) | 11.1 (Newton) | 5 (stopped by hand) | 3.2 (Newton) |
+| accepted points a cycle | 287 | 296 | 299 | 340 |
+| rejected points a cycle | 50 | 56 | | |
+| Newton iterations a cycle | 3,213 | 3,358 | 1,485 | 1,778 |
+| CPU seconds a cycle (one thread) | 52 | 53 | | |
+| CPU minutes for 122 cycles, extrapolated | 106 | 108 | | |
 
-R5 ran before the delay line of the clock generator was shortened (design notes, section 4.5); a profile run
-after it gave 235 accepted steps and 59 CPU-s a cycle over 3.6 cycles at tt, so the change cut steps but not time.
-The netlist holds 2,371 MOS. The budget is 12 CPU-min a run and 200 CPU-min for CI. A device evaluation of the
-kit's PSP model costs about 12 us a MOS and Newton iteration here, and most time steps fall in the few
-nanoseconds after each clock edge, where the clock generator, comparators, sampler, logic and DAC drivers switch
-in sequence. The dc benches keep a limit of 12 minutes, the budget, so CI stops them if the stall has not, and
-lists the rows in signoff/pending.
+The R6 figures count the whole run, wake and the retries of the stop included (the last point alone took 1,334
+iterations in dc_pos); the R7 figures count the steady cycles after the third only. The budget is 30 CPU-min a run, about 250 points and 750 Newton iterations a cycle with 1,800 MOS; the runs cost
+three times that and more. A device evaluation of the kit's PSP model costs about 13 us a MOS and iteration here,
+against 3 us for an rppd. The dc benches are stopped by signoff after 30 minutes in CI, so that the ten runs (two
+rounds on eight cores) and every other bench fit CI's time, and their rows stay pending.
 
-The whole CI run (run CI below) took 17.7 and 19.6 minutes on 8 cores and 95 and 98 CPU-min in two runs, of which
-the dc runs, stopped early,
-took most.
-
-The runs named in section 1 are these.
+The runs named in this README are these.
 
 | Run | Command | What it covers |
 |---|---|---|
-| CI | `bash .ci/run` with CI=true and an empty HOME, in a fresh clone beside a copy of the shared folder, on this machine, 2026-12-20 | every row at its corners and samples |
-| R2 | `signoff sim signoff/meadow_tally.toml flash` at the three corners | flash thresholds and decision time |
-| R5 | `make dc` with the dc limit raised to 150 minutes, before the delay-line change | whole modulator at +/- half scale, tt |
+| CI | `bash .ci/run` with CI=true and an empty HOME, in a fresh clone beside a copy of the shared folder, on this machine, 2026-12-21 | every row at its corners and samples |
+| R3 | `signoff sim signoff/meadow_tally.toml vco` and `wake` at ff_1v32_125c, during the VCO redesign, 2026-12-21 | VCO figures at ff before the run stopped |
+| R4 | `signoff sim signoff/meadow_tally.toml flash` (ten seeds, tt) and `power_ctl` at the three corners, during the comparator and power-control work, 2026-12-21 | comparator offset and decision, power control alone |
+| R5 | `signoff sim signoff/meadow_tally.toml ota`, `ota_offset`, `startup` and `integrator_wake` at the three corners with the final OTA and bias cells, 2026-12-21 | OTA and bias rows |
+| R6 | `signoff sim signoff/meadow_tally.toml BENCH --corner CORNER` on the committed netlist, 2026-12-21: frontend, vco, wake and idle at the corners given, dc_pos and dc_neg at tt | front-end, VCO, wake, power-down and DC figures |
+| R7 | whole-modulator decks of 12 cycles written by scripts/dc_bench.py with the combs of the bench, on a netlist with the trimmed DAC units of design notes 5.7 (since reverted) and the VCO and comparator cells of an hour before the final ones, 2026-12-21 | cost and Newton failures per corner |
