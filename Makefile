@@ -16,7 +16,7 @@ XSCHEM   := xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory'
 
 SCHEMATICS := $(wildcard cells/*.sch)
 NETLISTS   := $(patsubst cells/%.sch,build/netlists/%.spice,$(SCHEMATICS))
-RTL        := rtl/dither.sv rtl/dwa.sv rtl/ci_release.sv rtl/mod_logic.sv
+RTL        := rtl/dither.sv rtl/dwa.sv rtl/mod_logic.sv
 
 .PHONY: all setup netlists logic test dc signoff ci overload pd-exit flash-mismatch power-ctl count clean
 

@@ -31,7 +31,7 @@ vdomain vdds  vdds_load  0
 * Clock generator and sampler on VDDS. The generator's own clock gate is enabled by
 * ISO, so its phases start only after the release.
 xclock  gclk iso phi1 phi1e phi2 phi2e clkc clks vdds_load 0  clkgen
-xsample clks ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 iso
+xsample clks phi1e ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 iso
 +       code0 code1 code2 code3 code4 code5 code6 code7 vdds_load 0  sampler
 * dither outputs of the logic, held in reset
 xdith0  dith0  vdds_load  vdds_load 0  sg13g2_inv_1

@@ -296,6 +296,16 @@ designed, unless an entry names the CI run of the README (section 5).
    ff and at ss. Fix, partial: VDD behind 0.1 Ohm, reltol 1e-3 and a 720 ns run. The ff run then completes; the
    ss run still stops at 592 ns, after every wake figure is taken.
 
+4.10 Ci release and the switched rail
+   Cause: with the logic on the switched rail, its CIRST output is low while the rail is off, so Ci would not be
+   shorted under PD. Fix: ISO, which is always on, high under PD and released at the second gated clock after the
+   rail is good, drives CIRST, and the logic's own release count is removed.
+
+4.11 Newton stall as the switched rail powers up
+   Cause: in the whole modulator every standard cell powers up within the 3 ns the header takes to raise VDDS,
+   and the dc runs at tt stopped 2 ns after PD fell. Fix: the PD source of the dc runs carries a comb every 0.1 ns
+   over the first 12 ns after its fall.
+
 5 Whole-modulator runs
 ======================
 
@@ -360,7 +370,9 @@ diagnosis only, and no figure of a row comes from it. Cycle counts start at the 
 
 5.8 Logic mapped for area, not for MOS
    Cause: ABC minimised the kit's cell area, which favours cells with many small devices. Fix: it maps against a
-   copy of the Liberty whose areas are the cells' MOS counts (scripts/mos_liberty.py), 662 to 628 MOS.
+   copy of the Liberty whose areas are the cells' MOS counts (scripts/mos_liberty.py), 662 to 628 MOS. With the
+   Ci release count moved into the power control (4.10), ABC mapped the rest to 674 MOS, keeping mux4 cells of
+   26 MOS; an ``opt -full`` pass before ABC and sg13g2_mux4_1 left out bring it to 596.
 
 5.9 Restorer flips in long steps
    Cause: with the first cut's VCO, the failures in the flat part of the cycle sat at the cross-coupled restorer

@@ -208,8 +208,9 @@ what covers each now, and plainly where that is not built yet.
      - serious
      - Bias, OTA, CMFB and integrator under PD cut from 1.35 to 0.27 uA at ff with short footers and switches. The
        always-on power control (header, power-good, clock gate, release flops, isolation clamps) is built and
-       benched alone (0.49 uA at ff) but not wired into the top level, and the new VCO core draws 2.36 uA under PD.
-     - pd_current row on the idle bench (8.30 uA at ff, pending); power_ctl bench outside CI; review:pd_domain in
+       wired into the top level with the clock generator, logic and sampler on the switched rail, which takes the
+       modulator from 8.30 to 5.03 uA at ff; the new VCO core still draws 2.36 uA and the flash 0.75 uA under PD.
+     - pd_current row on the idle bench (5.03 uA at ff, pending); power_ctl bench outside CI; review:pd_domain in
        signoff/pending. The planted PD fault is not built yet.
    * - 15
      - Comparator offset sigma about 10.7 mV, which uses the whole allowance between the residue and the VCO
@@ -268,14 +269,14 @@ The plan revised after the first cut was reviewed once more by hand calculation 
      - serious
      - The power control block opens the clock gate only on an always-on power-good of the switched rail and
        releases resets and isolation at the second gated clock (55 ns after PD falls); no clock pulse over 15 mV
-       reaches the switched domain before power-good. It is not wired into the top level yet.
-     - power_ctl bench at the three corners, outside CI; the wake bench and the PD-exit run on the whole modulator
-       are not built on it yet (review:pd_domain).
+       reaches the switched domain before power-good. ISO also holds Ci shorted, in place of the logic's own count.
+     - power_ctl bench at the three corners, outside CI; the dc runs start from PD high through it. The wake bench
+       and the PD-exit run do not hold the power control yet (review:pd_domain).
    * - 21
      - At the measured cost of a Newton iteration, the 30 CPU-min budget allows only 1,560 to 1,870 MOS and three
        iterations at 250 points a cycle.
      - serious
-     - 2,283 MOS in the whole-run netlist (2,371 before), about 300 points and 1,500 iterations a cycle; the dc
+     - 2,362 MOS in the whole-run netlist (2,371 before), with the power control's 111, about 300 points and 1,500 iterations a cycle; the dc
        benches are stopped at 30 minutes in CI so that CI keeps its time, and their rows stay pending.
      - dc runs print their cost; make count; README section 5; budget rows in signoff/pending.
    * - 22

@@ -7,13 +7,11 @@ module mod_logic (
   input  logic       pd,
   input  logic [6:0] therm,
   output logic [6:0] sel,
-  output logic [1:0] dith,
-  output logic       cirst
+  output logic [1:0] dith
 );
 
-  // dither steps at the rise of PHI2, pointer and release count at its fall
+  // dither steps at the rise of PHI2, pointer at its fall
   dither     u_dither  (.clk(phi2),   .pd(pd), .code(dith));
   dwa        u_dwa     (.clk(phi2),   .pd(pd), .therm(therm), .sel(sel));
-  ci_release u_release (.clk(phi2),   .pd(pd), .dither_code(dith), .ci_reset(cirst));
 
 endmodule

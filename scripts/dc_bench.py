@@ -40,6 +40,11 @@ BITS = [f"therm{i}" for i in range(7)] + [f"code{i}" for i in range(8)]
 # step across such an edge sends Newton away, and ngspice retries from the diverged iterate.
 COMB = {"rise": ((2.75e-9, 7.0e-9, 0.5e-9),), "fall": ((2.75e-9, 7.0e-9, 0.5e-9),)}
 
+# PD falls at WAKE; the header then raises the switched rail and every standard cell powers up at once, so the
+# PD source carries a comb of its own over the first nanoseconds after it.
+WAKE = 105e-9
+WAKE_COMB = (0.0, 12e-9, 0.1e-9)
+
 
 class Run:
     """Input, length and averaging window of one kind of run. Cycles count from 1 at the first clock after wake."""
@@ -98,6 +103,16 @@ def clock_source(stop):
     return "vclk      clk_source 0 pwl(\n+ " + "\n+ ".join(rows) + " )"
 
 
+def power_down_source():
+    """The PD source line: high until WAKE, a 200 ps fall, then comb points on the low level."""
+    start, end, spacing = WAKE_COMB
+    corners = ["0 {vdd}", f"{WAKE * 1e9:.3f}n {{vdd}}", f"{(WAKE + CLOCK_EDGE) * 1e9:.3f}n 0"]
+    count = int(round((end - start) / spacing))
+    corners += [f"{(WAKE + CLOCK_EDGE + start + step * spacing) * 1e9:.3f}n 0" for step in range(1, count + 1)]
+    rows = [" ".join(corners[i:i + 8]) for i in range(0, len(corners), 8)]
+    return "vpd       pd 0 pwl(\n+ " + "\n+ ".join(rows) + " )"
+
+
 def deck(run, header, netlist):
     window = f"from={FIRST_EDGE + (run.first - 1) * PERIOD:.4e} to={FIRST_EDGE + run.cycles * PERIOD:.4e}"
     preset = ".ic v(xdut.outp)={vdd/2+0.15} v(xdut.outn)={vdd/2-0.15}" if run.preset else ""
@@ -126,7 +141,7 @@ rinp      inp_source inp 1k
 rinn      inn_source inn 1k
 {clock_source(run.stop())}
 rclk      clk_source clk 100
-vpd       pd 0 pwl(0 {{vdd}} 105n {{vdd}} 105.2n 0)
+{power_down_source()}
 
 xdut vdd 0 inp inn vrefp vrefn vcm clk pd
 + {' '.join(BITS)} meadow_tally

@@ -24,25 +24,26 @@ where k is the number of ones in THERM and count the number of ones in CODE.
 
 The table below gives the second transistor-level cut, in which every block bench takes its bias from the bias cell
 and its load from the next stage. Every figure comes from the schematic (no block is drawn yet), from the bench and
-corner named, in the runs listed at the end of section 5. Rows that are not met, or not measured, are listed in
-signoff/pending with their reasons.
+corner named, in the runs listed at the end of section 5. The CI run gave the same figures as the block runs named
+beside them for every row that it measured. Rows that are not met, or not measured, are listed in signoff/pending
+with their reasons.
 
 | Row (limit) | tt_1v20_27c | ss_1v08_m40c | ff_1v32_125c | Bench | Run | Status |
 |---|---|---|---|---|---|---|
-| dc_pos_typical, dc_pos (within +/-1 % of span) | stopped at 0.34 us (cycle 4.6) | not run to the end | stopped at 0.27 us (12-cycle run, R7) | dc_pos | R6, R7 | pending |
-| dc_neg_typical, dc_neg (within +/-1 % of span) | stopped at 0.66 us (cycle 11.1) | not run to the end | not run | dc_neg | R6 | pending |
-| dc_pos_mismatch, dc_neg_mismatch (2 samples) | not run outside CI | | | dc_pos, dc_neg | | pending |
+| dc_pos_typical, dc_pos (within +/-1 % of span) | stopped at 0.34 us (cycle 4.6) | stopped by the 30-minute limit | stopped at 1.04 us (cycle 18.6) | dc_pos | R6, CI | pending |
+| dc_neg_typical, dc_neg (within +/-1 % of span) | stopped at 0.66 us (cycle 11.1) | stopped at 0.30 us (cycle 3.8) | stopped at 0.24 us (cycle 2.6) | dc_neg | R6, CI | pending |
+| dc_pos_mismatch, dc_neg_mismatch (2 samples) | dc_pos stopped by the 30-minute limit; dc_neg stopped at cycles 6.1 and 12.6 | | | dc_pos, dc_neg | CI | pending |
 | power (at most 1.2 mW, tt) | not measured | | | dc_pos | | pending |
-| pd_current (at most 2 uA, ff) | | | 8.30 uA | idle | R6 | pending |
-| sampling_cap (at least 0.5 pF) | 1.002 pF | 1.097 pF | 0.903 pF | frontend | R6 | met |
-| input_switch (at most 0.01 %) | 0.00039 % | 0.0067 % | 0.00084 % | frontend | R6 | met |
-| ota_gain (at least 46 dB) | 56.4 dB | 57.8 dB | 52.4 dB | ota | R5 | met |
-| ota_phase_margin (at least 60 deg, phi1 and phi2) | 68.7, 83.2 | 68.5, 82.4 | 69.0, 82.4 | ota | R5 | met |
-| ota_cm_phase_margin (at least 60 deg, phi1 and phi2) | 90.5, 88.9 | 88.4, 75.6 | 91.4, 91.5 | ota | R5 | met |
-| ota_offset (sigma at most 1 mV, 30 samples) | 0.613 mV | | | ota_offset | R5 | met |
-| vco_linearity (at most 1 %) | 2.10 % | 3.95 % | stopped at 1.09 us | vco | R6 | missed, pending |
-| wake (at most 1 us) | 0.410 us | 0.569 us | count 6.28, outside 2..6 | wake | R6 | pending |
-| bias_startup (at least 1 uA, 10 us and 1 ms ramps) | 11.07, 11.07 uA | 11.08, 11.08 uA | 10.08, 10.08 uA | startup | R5 | met |
+| pd_current (at most 2 uA, ff) | | | 5.03 uA | idle | R8, CI | pending |
+| sampling_cap (at least 0.5 pF) | 1.002 pF | 1.097 pF | 0.903 pF | frontend | R6, CI | met |
+| input_switch (at most 0.01 %) | 0.00039 % | 0.0067 % | 0.00084 % | frontend | R6, CI | met |
+| ota_gain (at least 46 dB) | 56.4 dB | 57.8 dB | 52.4 dB | ota | R5, CI | met |
+| ota_phase_margin (at least 60 deg, phi1 and phi2) | 68.7, 83.2 | 68.5, 82.4 | 69.0, 82.4 | ota | R5, CI | met |
+| ota_cm_phase_margin (at least 60 deg, phi1 and phi2) | 90.5, 88.9 | 88.4, 75.6 | 91.4, 91.5 | ota | R5, CI | met |
+| ota_offset (sigma at most 1 mV, 30 samples) | 0.613 mV | | | ota_offset | R5, CI | met |
+| vco_linearity (at most 1 %) | 2.10 % | 3.95 % | stopped at 1.09 us | vco | R6, CI | missed, pending |
+| wake (at most 1 us) | 0.410 us | 0.569 us | count 6.28, outside 2..6 | wake | R6, CI | pending |
+| bias_startup (at least 1 uA, 10 us and 1 ms ramps) | 11.07, 11.07 uA | 11.08, 11.08 uA | 10.08, 10.08 uA | startup | R5, CI | met |
 | sndr, model_agreement, logic, flow rows | | | | | | not built, pending |
 
 Further figures of the same runs follow. They are printed by the benches but judged by no row.
@@ -61,9 +62,10 @@ Further figures of the same runs follow. They are printed by the benches but jud
 | Loop gain a g | 0.92 | 0.68 | | vco | R6 |
 | VCO frequency at +75 mV (ceiling) | 9.16 MHz | 6.01 MHz | 13.2 MHz | vco | R6, R3 |
 | VCO core and sampler power | 115 and 12 uW | 80 and 8 uW | | vco | R6 |
-| Comparator offset sigma, comparators 0 and 6, ten seeds | 5.8 mV | | | flash | R4 |
+| Comparator offset sigma, comparators 0 and 6, ten seeds | 5.8 mV | | | flash | R4 | `signoff sim signoff/meadow_tally.toml flash` (ten seeds at tt) and `power_ctl` at the three corners, and a deck of the seven comparators alone at ss for the decision time, during the comparator and power-control work, 2026-12-21 | comparator offset and decision, power control alone |
 | Flash decision time at 12.5 mV overdrive | 0.57 ns | 1.04 ns | | flash | R4 |
 | Power control alone: PD current from VDD, CLK running | 0.003 uA | 0.001 uA | 0.49 uA | power_ctl | R4 |
+| Modulator under PD before the switched rail was wired | | | 8.30 uA | idle | R6 |
 | Power control alone: release after PD falls | 55.1 ns | 55.4 ns | 54.9 ns | power_ctl | R4 |
 
 Every block bench now runs on the bias cell, and so does the wake bench's VCO. The rows that read met on ideal bias
@@ -104,7 +106,7 @@ The macro's ports are listed below in the order of the top-level subcircuit (spi
 | VREFP, VREFN | input | references, VCM + 0.2 V and VCM - 0.2 V |
 | VCM | input | common mode, VDD/2, output common mode of the integrator |
 | CLK | input | 20 MHz sampling clock |
-| PD | input | power-down, active high; stops every internal clock |
+| PD | input | power-down, active high; stops CLK at the pin, switches off the rail of the standard cells and every bias current |
 | THERM0 to THERM6 | output | flash thermometer code, valid from about 28 ns after the CLK rise until the next decision |
 | CODE0 to CODE7 | output | VCO XOR code, valid from about 4 ns after the CLK fall (3 to 6 ns over the corners) until the RC tap of the clock generator moves after the next CLK rise (3.2 to 5.5 ns) |
 
@@ -114,40 +116,46 @@ The leaf cells are xschem schematics in cells/, netlisted by the build; the leve
 SPICE in spice/. The control logic is SystemVerilog in rtl/, mapped to sg13g2 cells by Yosys for the fewest MOS
 and converted to a SPICE subcircuit (build/logic/mod_logic.spice, generated).
 
-The blocks and their MOS counts (make count) are listed below. The whole netlist holds 2,283 MOS against the
-1,800 that the CPU budget of a whole-modulator run allows.
+The blocks and their MOS counts (make count) are listed below. The whole netlist holds 2,362 MOS against the
+1,800 that the CPU budget of a whole-modulator run allows. The clock generator, logic and sampler sit on the
+switched rail VDDS behind the power control's header; every other block is always on.
 
 | Block | Files | MOS | Contents |
 |---|---|---|---|
-| Clock | spice/clkgen.spice | 114 | sg13g2_lgcp_1 gate enabled by PD low, one delay line of about 3.8 ns (three delay cells, then an rppd-cap_cmim RC) whose taps give both non-overlap gaps, PHI1E/PHI1, PHI2E/PHI2, CLKC, and CLKS, which is low only between the CLK fall and the RC tap |
+| Clock | spice/clkgen.spice | 114 | on the switched rail; sg13g2_lgcp_1 gate enabled by ISO low, one delay line of about 3.8 ns (three delay cells, then an rppd-cap_cmim RC) whose taps give both non-overlap gaps, PHI1E/PHI1, PHI2E/PHI2, CLKC, and CLKS, which is low only between the CLK fall and the RC tap |
 | Bias | cells/bias.sch | 28 | current set by one NMOS threshold across an rppd (10.1 to 11.1 uA over the corners), a start-up latch that draws nothing once the core runs, PD switches and footers, 10 uA mirror gates NB and PB, VCMI of about 0.30 V from a follower with a cap_cmim reservoir |
 | Front end | spice/frontend.spice, cells/fe_*.sch | 442 | one bootstrap circuit a side driving the 8 input switches, 8 Cs units and 8 DAC2 units a side (3 cap_cmim cells each, one differential unit cell for both DACs), top-plate switches to VCMI and the summing nodes |
 | Flash | spice/flash.spice, cells/fl_*.sch | 332 | 7 StrongARM comparators (12u/0.3u input pairs, 8u/0.3u latch, stacked tail) with NOR latches, 64-segment rppd ladder opened by PD, two 4:1 tap muxes a comparator moving both references by half the dither |
-| Logic | rtl/*.sv, build/logic/mod_logic.spice | 628 | DWA pointer p = (p + k) mod 7 advanced at the fall of PHI2, rotator, 2-bit dither counter advanced at its rise, Ci release two cycles after wake |
+| Logic | rtl/*.sv, build/logic/mod_logic.spice | 596 | DWA pointer p = (p + k) mod 7 advanced at the fall of PHI2, rotator, 2-bit dither counter advanced at its rise; on the switched rail |
 | Integrator | spice/integrator.spice, cells/ota.sch, cells/cmfb.sch, cells/int_ci.sch | 59 | folded-cascode OTA with PMOS input pair and short PD footers, switched-capacitor CMFB, Ci of 135 cells a side, reset switches |
 | VCO core | spice/vco_core.spice, cells/vco_*.sch | 182 | I0 = (VREFP - VREFN)/80 kOhm, V-to-I of two constant-current followers with rppd degeneration between their sources, 8 differential stages clamped to a swing of VREFP - VREFN with a cap_cmim across each, restorer pair and phase driver slaved to the ring current |
-| Sampler | spice/sampler.spice | 498 | 8 sg13g2_dfrbpq_1 on CLKS, 8 sg13g2_dlhrq_1 latches holding the previous sample (open during PHI1E) and 8 sg13g2_xor2_1, reset under PD |
-| Power control | spice/power_ctl.spice | 111 | always-on NAND on CLK, PMOS header of a switched rail with 9.6 pF of decap, power-good, clock gate, two release flops and isolation clamps; benched alone, not wired into the top level yet |
+| Sampler | spice/sampler.spice | 498 | on the switched rail; 8 sg13g2_dfrbpq_1 on CLKS, 8 sg13g2_dlhrq_1 latches holding the previous sample (open during PHI1E) and 8 sg13g2_xor2_1, reset while ISO is high |
+| Power control | spice/power_ctl.spice | 111 | always on: NAND that stops CLK at the pin under PD, PMOS header of the switched rail VDDS with 9.6 pF of decap, power-good, clock gate, two flops that release ISO at the second gated clock, NMOS clamps that hold the phase, comparator-clock and dither lines low while ISO is high; ISO also holds Ci shorted |
 
 ## 5 CPU cost
 
 A whole-modulator run is a transient of 122 cycles (6.16 us) through the kit's PSP and r3_cmc models in ngspice,
 from $SIGNOFF_HEADER and $SIGNOFF_NETLIST. The CLK source carries breakpoint combs after each edge (design notes,
 section 5), every run prints its points, rejected points, Newton iterations and CPU time a cycle, and it writes a
-histogram of its points over the cycle (points.txt in its run folder). The table gives the cost per corner of the
-runs made so far; no corner has yet run its 122 cycles.
+histogram of its points over the cycle (points.txt in its run folder). The table below gives the cost of each run
+of the CI run; no run has yet reached its 122 cycles.
 
-| Quantity | tt_1v20_27c, dc_pos, R6 | tt_1v20_27c, dc_neg, R6 | ss_1v08_m40c, R7 | ff_1v32_125c, R7 |
+| Run (CI) | cycles after wake before the stop | accepted points a cycle | Newton iterations a cycle | CPU-s a cycle |
 |---|---|---|---|---|
-| cycles run after wake before the stop | 4.6 (Newton) | 11.1 (Newton) | 5 (stopped by hand) | 3.2 (Newton) |
-| accepted points a cycle | 287 | 296 | 299 | 340 |
-| rejected points a cycle | 50 | 56 | | |
-| Newton iterations a cycle | 3,213 | 3,358 | 1,485 | 1,778 |
-| CPU seconds a cycle (one thread) | 52 | 53 | | |
-| CPU minutes for 122 cycles, extrapolated | 106 | 108 | | |
+| dc_pos, tt_1v20_27c | 4.6 (Newton) | 287 | 3,213 | 51 |
+| dc_pos, ff_1v32_125c | 18.6 (Newton) | 304 | 3,387 | 51 |
+| dc_pos, ss_1v08_m40c and both mismatch samples | stopped by the 30-minute limit | | | |
+| dc_neg, tt_1v20_27c | 11.1 (Newton) | 296 | 3,358 | 51 |
+| dc_neg, ss_1v08_m40c | 3.8 (Newton) | 269 | 2,489 | 42 |
+| dc_neg, ff_1v32_125c | 2.6 (Newton) | 269 | 2,270 | 39 |
+| dc_neg, tt_1v20_27c, samples 1 and 2 | 6.1 and 12.6 (Newton) | 288, 296 | 3,167, 3,096 | 48, 48 |
 
-The R6 figures count the whole run, wake and the retries of the stop included (the last point alone took 1,334
-iterations in dc_pos); the R7 figures count the steady cycles after the third only. The budget is 30 CPU-min a run, about 250 points and 750 Newton iterations a cycle with 1,800 MOS; the runs cost
+These figures count the whole run, wake and the retries of the stop included (the last point of dc_pos at tt took
+1,334 iterations alone). Steady cycles after the third cost about 1,500 iterations (design notes, section 5.11),
+so a run of 122 cycles would take about 80 to 105 CPU-min. The tt runs stop at the same instants in CI as in R6,
+so the stops are repeatable.
+
+The budget is 30 CPU-min a run, about 250 points and 750 Newton iterations a cycle with 1,800 MOS; the runs cost
 three times that and more. A device evaluation of the kit's PSP model costs about 13 us a MOS and iteration here,
 against 3 us for an rppd. The dc benches are stopped by signoff after 30 minutes in CI, so that the ten runs (two
 rounds on eight cores) and every other bench fit CI's time, and their rows stay pending.
@@ -162,3 +170,4 @@ The runs named in this README are these.
 | R5 | `signoff sim signoff/meadow_tally.toml ota`, `ota_offset`, `startup` and `integrator_wake` at the three corners with the final OTA and bias cells, 2026-12-21 | OTA and bias rows |
 | R6 | `signoff sim signoff/meadow_tally.toml BENCH --corner CORNER` on the committed netlist, 2026-12-21: frontend, vco, wake and idle at the corners given, dc_pos and dc_neg at tt | front-end, VCO, wake, power-down and DC figures |
 | R7 | whole-modulator decks of 12 cycles written by scripts/dc_bench.py with the combs of the bench, on a netlist with the trimmed DAC units of design notes 5.7 (since reverted) and the VCO and comparator cells of an hour before the final ones, 2026-12-21 | cost and Newton failures per corner |
+| R8 | `signoff sim signoff/meadow_tally.toml idle` at ff_1v32_125c and `dc_pos`, `dc_neg` at tt_1v20_27c with the power control wired, 2026-12-21 | power-down current and wake of the whole modulator |
