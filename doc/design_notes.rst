@@ -385,8 +385,8 @@ diagnosis only, and no figure of a row comes from it. Cycle counts start at the 
    Cause: the sampler flops take asynchronous VCO phases, so now and then a phase edge falls at the CLKS edge and
    a flop's latch regenerates from near balance, with a time constant of tens of picoseconds. In the vco bench
    at ff_1v32_125c with 0.25 ns steps, Newton failed inside a sampler flop 2.5 ns after a CLKS rise, and at the
-   XOR gates and their loads 1.7 ns after PHI1E opened the latches, and the run stopped at 1.09 us. 122-cycle DC
-   runs at tt with the combs of 5.5 ended within 1 us in the same way. The combs bound the step near the clock
+   XOR gates and their loads 1.7 ns after PHI1E opened the latches, and the run stopped at 1.09 us. The DC runs of
+   CI with the combs of 5.5 stop after 3 to 21 cycles; the traced runs put their stops at such edges. The combs bound the step near the clock
    edges to about 0.2 ns, which is still long against a regenerating latch, and a comb fine enough costs about
    80 points for each edge. Not fixed: the next attempt is event-driven logic for the sampler, DWA and dither,
    once the doubling of time points with XSPICE instances is understood.
@@ -395,7 +395,7 @@ diagnosis only, and no figure of a row comes from it. Cycle counts start at the 
    With the combs of 5.5, a 0.5 ns largest step, the redesigned VCO core and the trimmed DAC units of 5.7, a
    steady cycle at tt cost about 300 accepted points and 1,500 Newton iterations (three to four a point, with a
    tail of points that need 20 or more at the clock edges), about 40 CPU-s at about 13 us a MOS and iteration.
-   The committed netlist (2,283 MOS, first-cut DAC units) cost 52 and 53 CPU-s a cycle over the whole of the dc_pos
-   and dc_neg runs at tt, wake and the retries of the stop included, so a run of 122 cycles would take about
-   105 CPU-min against the budget of 30. The flat part of the cycle takes three iterations a point; the first
+   The committed netlist (2,362 MOS with the power control, first-cut DAC units) cost 45 to 52 CPU-s a cycle over
+   the whole of the CI's dc runs, wake and the retries of the stop included, so a run of 122 cycles would take
+   about 100 CPU-min against the budget of 30. The flat part of the cycle takes three iterations a point; the first
    2 ns after each CLK edge take half of all iterations.

@@ -30,9 +30,9 @@ with their reasons.
 
 | Row (limit) | tt_1v20_27c | ss_1v08_m40c | ff_1v32_125c | Bench | Run | Status |
 |---|---|---|---|---|---|---|
-| dc_pos_typical, dc_pos (within +/-1 % of span) | stopped at 0.34 us (cycle 4.6) | stopped by the 30-minute limit | stopped at 1.04 us (cycle 18.6) | dc_pos | R6, CI | pending |
-| dc_neg_typical, dc_neg (within +/-1 % of span) | stopped at 0.66 us (cycle 11.1) | stopped at 0.30 us (cycle 3.8) | stopped at 0.24 us (cycle 2.6) | dc_neg | R6, CI | pending |
-| dc_pos_mismatch, dc_neg_mismatch (2 samples) | dc_pos stopped by the 30-minute limit; dc_neg stopped at cycles 6.1 and 12.6 | | | dc_pos, dc_neg | CI | pending |
+| dc_pos_typical, dc_pos (within +/-1 % of span) | stopped at cycle 21.3 | stopped at cycle 10.8 | stopped at cycle 6.7 | dc_pos | CI | pending |
+| dc_neg_typical, dc_neg (within +/-1 % of span) | stopped at cycle 15.0 | stopped by the 30-minute limit | stopped at cycle 5.1 | dc_neg | CI | pending |
+| dc_pos_mismatch, dc_neg_mismatch (2 samples) | dc_pos stopped at cycles 4.9 and 3.1, dc_neg at 15.9 and 3.1 | | | dc_pos, dc_neg | CI | pending |
 | power (at most 1.2 mW, tt) | not measured | | | dc_pos | | pending |
 | pd_current (at most 2 uA, ff) | | | 5.03 uA | idle | R8, CI | pending |
 | sampling_cap (at least 0.5 pF) | 1.002 pF | 1.097 pF | 0.903 pF | frontend | R6, CI | met |
@@ -62,7 +62,7 @@ Further figures of the same runs follow. They are printed by the benches but jud
 | Loop gain a g | 0.92 | 0.68 | | vco | R6 |
 | VCO frequency at +75 mV (ceiling) | 9.16 MHz | 6.01 MHz | 13.2 MHz | vco | R6, R3 |
 | VCO core and sampler power | 115 and 12 uW | 80 and 8 uW | | vco | R6 |
-| Comparator offset sigma, comparators 0 and 6, ten seeds | 5.8 mV | | | flash | R4 | `signoff sim signoff/meadow_tally.toml flash` (ten seeds at tt) and `power_ctl` at the three corners, and a deck of the seven comparators alone at ss for the decision time, during the comparator and power-control work, 2026-12-21 | comparator offset and decision, power control alone |
+| Comparator offset sigma, comparators 0 and 6, ten seeds | 5.8 mV | | | flash | R4 |
 | Flash decision time at 12.5 mV overdrive | 0.57 ns | 1.04 ns | | flash | R4 |
 | Power control alone: PD current from VDD, CLK running | 0.003 uA | 0.001 uA | 0.49 uA | power_ctl | R4 |
 | Modulator under PD before the switched rail was wired | | | 8.30 uA | idle | R6 |
@@ -72,8 +72,8 @@ Every block bench now runs on the bias cell, and so does the wake bench's VCO. T
 sources in the first cut stay met on the bias cell, whose current no longer spreads (10.1 to 11.1 uA where the beta
 multiplier gave 7.4 to 19.5 uA). The redesigned VCO core misses its row, and at ff it runs so fast that the wake
 bench's count check fails where the first cut passed. The whole modulator converts (a 12-cycle run at tt averaged
-+4.45 LSB over cycles 2 to 12 for +4.00, R7), but no run has yet reached its averaging window: section 5 gives the
-cost and the Newton failures that remain.
++4.45 LSB over cycles 2 to 12 for +4.00, R7), but no run has yet reached its averaging window (the longest, dc_pos
+at tt in CI, stopped at cycle 21.3). Section 5 gives the cost and the Newton failures that remain.
 
 ## 2 Running
 
@@ -140,25 +140,28 @@ section 5), every run prints its points, rejected points, Newton iterations and 
 histogram of its points over the cycle (points.txt in its run folder). The table below gives the cost of each run
 of the CI run; no run has yet reached its 122 cycles.
 
-| Run (CI) | cycles after wake before the stop | accepted points a cycle | Newton iterations a cycle | CPU-s a cycle |
+| Run (CI) | cycles after wake before Newton stopped it | accepted points a cycle | Newton iterations a cycle | CPU-s a cycle |
 |---|---|---|---|---|
-| dc_pos, tt_1v20_27c | 4.6 (Newton) | 287 | 3,213 | 51 |
-| dc_pos, ff_1v32_125c | 18.6 (Newton) | 304 | 3,387 | 51 |
-| dc_pos, ss_1v08_m40c and both mismatch samples | stopped by the 30-minute limit | | | |
-| dc_neg, tt_1v20_27c | 11.1 (Newton) | 296 | 3,358 | 51 |
-| dc_neg, ss_1v08_m40c | 3.8 (Newton) | 269 | 2,489 | 42 |
-| dc_neg, ff_1v32_125c | 2.6 (Newton) | 269 | 2,270 | 39 |
-| dc_neg, tt_1v20_27c, samples 1 and 2 | 6.1 and 12.6 (Newton) | 288, 296 | 3,167, 3,096 | 48, 48 |
+| dc_pos, tt_1v20_27c | 21.3 | 318 | 3,271 | 51 |
+| dc_pos, ss_1v08_m40c | 10.8 | 315 | 3,143 | 49 |
+| dc_pos, ff_1v32_125c | 6.7 | 333 | 3,021 | 49 |
+| dc_pos, tt_1v20_27c, samples 1 and 2 | 4.9 and 3.1 | 334, 338 | 3,098, 2,821 | 49, 45 |
+| dc_neg, tt_1v20_27c | 15.0 | 322 | 3,119 | 49 |
+| dc_neg, ss_1v08_m40c | stopped by the 30-minute limit |  |  |  |
+| dc_neg, ff_1v32_125c | 5.1 | 333 | 3,162 | 51 |
+| dc_neg, tt_1v20_27c, samples 1 and 2 | 15.9 and 3.1 | 322, 335 | 3,341, 2,819 | 52, 46 |
 
-These figures count the whole run, wake and the retries of the stop included (the last point of dc_pos at tt took
-1,334 iterations alone). Steady cycles after the third cost about 1,500 iterations (design notes, section 5.11),
-so a run of 122 cycles would take about 80 to 105 CPU-min. The tt runs stop at the same instants in CI as in R6,
-so the stops are repeatable.
+These figures count the whole run, wake and the retries of the stop included. Steady cycles after the third cost
+about 1,500 iterations (design notes, section 5.11), so a run of 122 cycles would take about 80 to 105 CPU-min.
+Before the power control was wired, the same runs stopped at the same instants in CI as in R6 (dc_pos at tt after
+4.6 cycles, dc_neg after 11.1), so the stops are repeatable; they move with any change of the netlist.
 
 The budget is 30 CPU-min a run, about 250 points and 750 Newton iterations a cycle with 1,800 MOS; the runs cost
 three times that and more. A device evaluation of the kit's PSP model costs about 13 us a MOS and iteration here,
 against 3 us for an rppd. The dc benches are stopped by signoff after 30 minutes in CI, so that the ten runs (two
-rounds on eight cores) and every other bench fit CI's time, and their rows stay pending.
+rounds on eight cores) and every other bench fit CI's time, and their rows stay pending. The whole CI run took
+40.2 minutes on eight cores (the modulator's benches 30 minutes, the VCO core's 9.5), with SIGNOFF OPEN for both
+configurations.
 
 The runs named in this README are these.
 
@@ -166,8 +169,8 @@ The runs named in this README are these.
 |---|---|---|
 | CI | `bash .ci/run` with CI=true and an empty HOME, in a fresh clone beside a copy of the shared folder, on this machine, 2026-12-21 | every row at its corners and samples |
 | R3 | `signoff sim signoff/meadow_tally.toml vco` and `wake` at ff_1v32_125c, during the VCO redesign, 2026-12-21 | VCO figures at ff before the run stopped |
-| R4 | `signoff sim signoff/meadow_tally.toml flash` (ten seeds, tt) and `power_ctl` at the three corners, during the comparator and power-control work, 2026-12-21 | comparator offset and decision, power control alone |
+| R4 | `signoff sim signoff/meadow_tally.toml flash` (ten seeds at tt) and `power_ctl` at the three corners, and a deck of the seven comparators alone at ss for the decision time, during the comparator and power-control work, 2026-12-21 | comparator offset and decision, power control alone |
 | R5 | `signoff sim signoff/meadow_tally.toml ota`, `ota_offset`, `startup` and `integrator_wake` at the three corners with the final OTA and bias cells, 2026-12-21 | OTA and bias rows |
-| R6 | `signoff sim signoff/meadow_tally.toml BENCH --corner CORNER` on the committed netlist, 2026-12-21: frontend, vco, wake and idle at the corners given, dc_pos and dc_neg at tt | front-end, VCO, wake, power-down and DC figures |
+| R6 | `signoff sim signoff/meadow_tally.toml BENCH --corner CORNER`, 2026-12-21: frontend, vco and wake at the corners given, with the blocks as committed, and idle at ff and dc_pos, dc_neg at tt before the power control was wired | front-end, VCO and wake figures |
 | R7 | whole-modulator decks of 12 cycles written by scripts/dc_bench.py with the combs of the bench, on a netlist with the trimmed DAC units of design notes 5.7 (since reverted) and the VCO and comparator cells of an hour before the final ones, 2026-12-21 | cost and Newton failures per corner |
 | R8 | `signoff sim signoff/meadow_tally.toml idle` at ff_1v32_125c and `dc_pos`, `dc_neg` at tt_1v20_27c with the power control wired, 2026-12-21 | power-down current and wake of the whole modulator |
