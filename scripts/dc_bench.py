@@ -96,11 +96,16 @@ def clock_points(stop, comb=None):
     return points
 
 
-def clock_source(stop):
-    """The CLK source line, continued every eight points."""
-    corners = [f"{time * 1e9:.3f}n {'{vdd}' if high else '0'}" for time, high in clock_points(stop)]
+def pwl_source(name, node, corners):
+    """A PWL voltage source line from 'time value' corners, continued every eight corners."""
     rows = [" ".join(corners[i:i + 8]) for i in range(0, len(corners), 8)]
-    return "vclk      clk_source 0 pwl(\n+ " + "\n+ ".join(rows) + " )"
+    return f"{name:<9} {node} 0 pwl(\n+ " + "\n+ ".join(rows) + " )"
+
+
+def clock_source(stop):
+    """The CLK source line."""
+    corners = [f"{time * 1e9:.3f}n {'{vdd}' if high else '0'}" for time, high in clock_points(stop)]
+    return pwl_source("vclk", "clk_source", corners)
 
 
 def power_down_source():
@@ -109,8 +114,7 @@ def power_down_source():
     corners = ["0 {vdd}", f"{WAKE * 1e9:.3f}n {{vdd}}", f"{(WAKE + CLOCK_EDGE) * 1e9:.3f}n 0"]
     count = int(round((end - start) / spacing))
     corners += [f"{(WAKE + CLOCK_EDGE + start + step * spacing) * 1e9:.3f}n 0" for step in range(1, count + 1)]
-    rows = [" ".join(corners[i:i + 8]) for i in range(0, len(corners), 8)]
-    return "vpd       pd 0 pwl(\n+ " + "\n+ ".join(rows) + " )"
+    return pwl_source("vpd", "pd", corners)
 
 
 def deck(run, header, netlist):
