@@ -17,6 +17,7 @@ XSCHEM   := xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory'
 SCHEMATICS := $(wildcard cells/*.sch)
 NETLISTS   := $(patsubst cells/%.sch,build/netlists/%.spice,$(SCHEMATICS))
 RTL        := rtl/dither.sv rtl/dwa.sv rtl/mod_logic.sv
+LEVELS     := $(filter-out spice/digital%,$(wildcard spice/*.spice))
 
 .PHONY: all setup netlists logic test dc signoff ci overload pd-exit flash-mismatch power-ctl count clean
 
@@ -39,7 +40,7 @@ build/netlists/%.spice: cells/%.sch
 	@mkdir -p $(@D) $(HOME)/.xschem
 	$(XSCHEM) -o $(@D) -N $(@F) $<
 
-logic: build/logic/mod_logic.spice
+logic: build/logic/mod_logic.spice build/logic/digital_events.vvp
 
 build/logic/mos_area.lib: scripts/mos_liberty.py
 	@mkdir -p $(@D)
@@ -51,6 +52,11 @@ build/logic/mod_logic.v: $(RTL) scripts/synth_logic.tcl build/logic/mos_area.lib
 
 build/logic/mod_logic.spice: build/logic/mod_logic.v scripts/netlist_to_spice.py
 	$(PYTHON) scripts/netlist_to_spice.py $< $(KIT_CELLS) $@
+
+# the logic and sampler of the whole-modulator runs, for d_cosim
+build/logic/digital_events.vvp: $(RTL) rtl/sampler.sv spice/digital_events.sv
+	@mkdir -p $(@D)
+	iverilog -g2012 -o $@ $^
 
 # ------------------------------------------------------------------------------
 # Tests and benches
@@ -81,9 +87,12 @@ flash-mismatch: all
 power-ctl: all
 	signoff sim $(CONFIG) power_ctl -j 3 --out build/power_ctl
 
+# the macro with its logic as kit cells, then the netlist of the whole-modulator runs
 count: all
-	$(PYTHON) scripts/count_devices.py meadow_tally build/netlists/*.spice spice/*.spice \
+	$(PYTHON) scripts/count_devices.py meadow_tally build/netlists/*.spice $(LEVELS) spice/digital.spice \
 	  build/logic/mod_logic.spice $(KIT_CELLS)
+	$(PYTHON) scripts/count_devices.py meadow_tally build/netlists/*.spice $(LEVELS) spice/digital_events.spice \
+	  $(KIT_CELLS)
 
 clean:
 	rm -rf build spec

@@ -4,6 +4,7 @@
 * ------------------------------------------------------------------------------
 
 .include ../spice/meadow_tally.spice
+.include ../spice/digital.spice
 
 * supplies and references
 vsupply   vdd_source 0 {vdd}

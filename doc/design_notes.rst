@@ -381,15 +381,14 @@ diagnosis only, and no figure of a row comes from it. Cycle counts start at the 
    iterations a point. A phase edge and the sampler input it drives still failed Newton twice in 24 cycles of
    1 ns steps, so the largest step of the DC runs is 0.5 ns.
 
-5.10 Sampler flops at the sampling instant, open
+5.10 Sampler flops at the sampling instant
    Cause: the sampler flops take asynchronous VCO phases, so now and then a phase edge falls at the CLKS edge and
    a flop's latch regenerates from near balance, with a time constant of tens of picoseconds. In the vco bench
    at ff_1v32_125c with 0.25 ns steps, Newton failed inside a sampler flop 2.5 ns after a CLKS rise, and at the
    XOR gates and their loads 1.7 ns after PHI1E opened the latches, and the run stopped at 1.09 us. The DC runs of
    CI with the combs of 5.5 stop after 3 to 21 cycles; the traced runs put their stops at such edges. The combs bound the step near the clock
    edges to about 0.2 ns, which is still long against a regenerating latch, and a comb fine enough costs about
-   80 points for each edge. Not fixed: the next attempt is event-driven logic for the sampler, DWA and dither,
-   once the doubling of time points with XSPICE instances is understood.
+   80 points for each edge. Fix: the sampler runs event driven in the DC runs (5.13).
 
 5.11 Cost of a cycle
    With the combs of 5.5, a 0.5 ns largest step, the redesigned VCO core and the trimmed DAC units of 5.7, a
@@ -399,3 +398,49 @@ diagnosis only, and no figure of a row comes from it. Cycle counts start at the 
    the whole of the CI's dc runs, wake and the retries of the stop included, so a run of 122 cycles would take
    about 100 CPU-min against the budget of 30. The flat part of the cycle takes three iterations a point; the first
    2 ns after each CLK edge take half of all iterations.
+
+5.12 Time points doubled by any XSPICE instance
+   Cause: ngspice sets trtol to 1 in place of its default of 7 as soon as a circuit holds an XSPICE instance,
+   and says so in one line of its log ('Reducing trtol to 1 for xspice A devices'), so every truncation-error
+   estimate of the analog circuit shrank sevenfold. With an idle adc_bridge and d_inverter added to the netlist
+   of the time, a run of 7.2 cycles from PD high at tt took 3,422 accepted and 775 rejected points against
+   2,289 and 226 without them. Fix: the DC runs set xtrtol, the variable that ngspice reads in place of the
+   reduction.
+
+5.13 Logic and sampler event driven
+   Cause: the DWA, the dither counter and the sampler held 1,094 of the 2,362 MOS, and the sampler's flops were
+   where the runs stopped (5.10). Fix: the DC runs take the subcircuit modulator_digital from
+   spice/digital_events.spice, where the same logic runs in Icarus through d_cosim (rtl/*.sv, with the sampler
+   as rtl/sampler.sv) behind adc_bridge inputs at half the supply, and its outputs drive kit inverters on the
+   switched rail; each VCO phase keeps a kit inverter as its sampler load. The idle bench keeps the kit cells
+   (spice/digital.spice), since their leakage is part of the PD current. A run from PD high through wake and
+   three cycles at tt (trtol 14, 1 ns largest step, the machine shared with other runs) took 1,664 points,
+   6,438 iterations and 128 CPU-s, against 1,764, 7,054 and 232 CPU-s with the kit cells, and the supply power
+   over the three cycles was 396 against 404 uW. The whole-run netlist went from 2,362 to 1,352 MOS, and to
+   1,318 with inverters in place of buffers at the outputs.
+
+5.14 Step limits after the logic left
+   Four-cycle runs at tt after wake, counted from a traced build, still with SEL and DITH at mid-rail (5.16),
+   so they compare settings rather than give the final cost: with combs, 0.5 ns largest step and trtol 7,
+   298 points and 1,468 iterations a cycle; without the combs 230 points but 1,436 iterations and one Newton
+   failure; a largest step of 1 ns, 270 and 1,423; abstol 1e-9, 1,365; vntol 1e-3, 1,403; trtol 14 with a
+   1 ns largest step, 218 points, 1,174 iterations and 33 rejections a cycle, with no Newton failure. The
+   iterations that remain are spread over the blocks (the clock generator, the VCO, the flash, the front end
+   and the power control, in that order, after the digital block's own bridges), and in most of them ten or
+   more nodes were still moving, so neither tolerance buys much. The DC runs use trtol 14, a 1 ns largest
+   step and the combs.
+
+5.15 DAC unit drivers trimmed to their tie-offs
+   Cause: every DAC unit carried the general AOI and OAI drivers with inputs U, DB, Y and Z, most of them tied to
+   a rail, and a tied gate still costs its device's evaluation in every Newton iteration. Fix: the Cs and DAC1
+   units 0 to 6 are fe_dac1_unit (NAND2, NOR2 and two inverters, 16 MOS) and the DAC2 units are fe_dac2_unit
+   (Y and Z gone, 20 MOS); unit 7 keeps the general cell. The whole-run netlist has 1,230 MOS.
+
+5.16 Unknown state in the event-driven logic
+   Cause: ISO is high from the first instant of a run, and the asynchronous resets of the RTL (always_ff on
+   posedge pd) saw no rising edge in a level that never moved, so the DWA pointer and the dither counter stayed
+   unknown in Icarus, and the dac_bridge drove SEL and DITH at mid-rail into the kit inverters. The runs still
+   converted, but drew about 120 uW more than with the kit cells (520 against 404 uW at tt over three cycles).
+   Fix: the d_cosim wrapper hands ISO to the modules one picosecond late, so the reset rises from unknown;
+   tests/test_digital_events.py runs the wrapper in Icarus from a reset held from time zero and fails on any
+   unknown output.

@@ -13,6 +13,7 @@ modulator at a DC input and prints error_pct and power_mw, then the run's cost.
 import os
 import re
 import resource
+import shutil
 import subprocess
 import sys
 from pathlib import Path
@@ -124,6 +125,7 @@ def deck(run, header, netlist):
 .include "{header}"
 .include "{netlist}"
 .include "{ROOT}/spice/meadow_tally.spice"
+.include "{ROOT}/spice/digital_events.spice"
 
 * supplies and references
 vsupply   vdd_source 0 {{vdd}}
@@ -155,11 +157,14 @@ xdut vdd 0 inp inn vrefp vrefn vcm clk pd
 {preset}
 
 * KLU for the large matrix. vntol of 0.1 mV lets the many nodes near a rail converge a Newton iteration sooner,
-* and the 0.5 ns largest step keeps the VCO phase edges and the sampler inputs they flip inside short steps.
+* and the largest step of 1 ns keeps each VCO phase edge inside a few steps.
 .option klu reltol=1e-3 vntol=1e-4
 .control
+* ngspice sets trtol to 1 when a circuit holds any XSPICE instance, which doubled the time points, unless xtrtol
+* says otherwise. 14 gave the same codes as a tight reference run of the whole modulator.
+set xtrtol=14
 save {' '.join(BITS)} vdd vcm vrefp vrefn xdut.sump xdut.sumn xdut.vcmi i(vsupply) i(vvcm) i(vvrefp) i(vvrefn)
-tran 0.5n {run.stop() * 1e9:.1f}n
+tran 1n {run.stop() * 1e9:.1f}n
 let supply_power = -v(vdd)*i(vsupply)
 let vcm_power = -v(vcm)*i(vvcm)
 let vrefp_power = -v(vrefp)*i(vvrefp)
@@ -192,7 +197,8 @@ def cost(log, times, seconds, stop):
         "cycles_run": (reached - FIRST_EDGE) / PERIOD,
         "points_per_cycle": figure("Accepted timepoints") / cycles,
         "rejected_per_cycle": figure("Rejected timepoints") / cycles,
-        "iterations_per_cycle": figure("Transient iterations") / cycles,
+        # ngspice adds a stopped transient's iterations to "Transient iterations" twice, so the total is read
+        "iterations_per_cycle": figure("Total iterations") / cycles,
         "cpu_s_per_cycle": seconds / cycles,
         "cpu_min": seconds / 60,
     }
@@ -222,6 +228,11 @@ def main(argv):
         print(f"dc_bench: environment incomplete: {error}", file=sys.stderr)
         return 2
     run = Run(argv[1])
+    logic = ROOT / "build" / "logic" / "digital_events.vvp"
+    if not logic.is_file():
+        print(f"dc_bench: {logic} is missing (make logic)", file=sys.stderr)
+        return 2
+    shutil.copy(logic, folder / logic.name)
     path = folder / f"dc_{argv[1]}.sp"
     path.write_text(deck(run, header, netlist))
 

@@ -7,9 +7,10 @@
 .include flash.spice
 .include integrator.spice
 .include vco_core.spice
-.include sampler.spice
 .include power_ctl.spice
-.include ../build/logic/mod_logic.spice
+
+* The logic and the sampler are the subcircuit modulator_digital, which the deck takes either as kit cells
+* (digital.spice) or event driven (digital_events.spice).
 
 .subckt meadow_tally VDD VSS INP INN VREFP VREFN VCM CLK PD
 + THERM0 THERM1 THERM2 THERM3 THERM4 THERM5 THERM6
@@ -35,13 +36,14 @@ xfront     INP INN VREFP VREFN VCMI PHI1 PHI1E PHI2 PHI2E
 +          SUMP SUMN PD VDD VSS frontend
 xflash     INP INN VREFP VREFN CLKC DITH0 DITH1 PD
 +          THERM0 THERM1 THERM2 THERM3 THERM4 THERM5 THERM6 VDD VSS flash
-xlogic     PHI2 ISO THERM0 THERM1 THERM2 THERM3 THERM4 THERM5 THERM6
-+          SEL0 SEL1 SEL2 SEL3 SEL4 SEL5 SEL6 DITH0 DITH1 VDDS VSS mod_logic
 
 * stage 2: integrator and VCO quantizer
 xintegrate SUMP SUMN OUTP OUTN VCM VCMI PHI1 PHI2 ISO NB PB PD VDD VSS integrator
 xvco       OUTP OUTN VREFP VREFN PB PD PH0 PH1 PH2 PH3 PH4 PH5 PH6 PH7 VDD VSS vco_core
-xsample    CLKS PHI1E PH0 PH1 PH2 PH3 PH4 PH5 PH6 PH7 ISO
-+          CODE0 CODE1 CODE2 CODE3 CODE4 CODE5 CODE6 CODE7 VDDS VSS sampler
+
+* logic and sampler
+xdigital   PHI2 ISO THERM0 THERM1 THERM2 THERM3 THERM4 THERM5 THERM6 CLKS PHI1E PH0 PH1 PH2 PH3 PH4 PH5 PH6 PH7
++          SEL0 SEL1 SEL2 SEL3 SEL4 SEL5 SEL6 DITH0 DITH1 CODE0 CODE1 CODE2 CODE3 CODE4 CODE5 CODE6 CODE7
++          VDDS VSS modulator_digital
 
 .ends meadow_tally

@@ -12,7 +12,8 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "scripts"))
 import dc_bench  # noqa: E402
 import recombine  # noqa: E402
 
-LOG = """Transient iterations = 3000
+LOG = """Total iterations = 3000
+Transient iterations = 6000
 Transient timepoints = 650
 Accepted timepoints = 600
 Rejected timepoints = 50
@@ -64,4 +65,4 @@ def test_cost_counts_only_the_cycles_reached():
 
 def test_cost_without_statistics_fails():
     with pytest.raises(recombine.MeasureError):
-        dc_bench.cost("Transient iterations = 3000\n", np.array([0.0, 1e-6]), 1.0, 1e-6)
+        dc_bench.cost("Total iterations = 3000\n", np.array([0.0, 1e-6]), 1.0, 1e-6)
