@@ -69,7 +69,7 @@ dc: all
 	signoff sim $(CONFIG) dc_pos dc_neg --corner $(CORNER) --samples 0 -j 2
 
 signoff: all
-	signoff run $(CONFIG) -j $(shell nproc)
+	signoff run $(CONFIG) -j $(shell echo $$(( $$(nproc) * 3 / 2 )))
 
 ci: test signoff
 

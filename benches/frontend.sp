@@ -97,7 +97,7 @@ xint  sump sumn outp outn vcm vcmi phi1 phi2 cirst nb pb pd vdd 0  integrator
 * ---------------------------------------------------------------- VCO input load
 * V-to-I of the VCO core; its outputs only bias the ring's gates, and KICK
 * stands for a ring node
-xvi   outp outn vrefp vrefn pb pd pbr nbr vhg vlg kick vdd 0  vco_vtoi
+xvi   outp outn vrefp vrefn pb pd phi1 phi2 pbr nbr vhg vlg pdbv sk kick vdd 0  vco_vtoi
 xkick kick  0  cparasitic c=3f
 
 * ---------------------------------------------------------------- wire loads

@@ -60,7 +60,7 @@ xvna   outna 0     cparasitic c=50f
 * KICK stands for a ring node
 vqpa   outpa vipa  0
 vqna   outna vina  0
-xvia   vipa  vina  rp rn pb pd pbra nbra vhga vlga kicka vdd 0 vco_vtoi
+xvia   vipa  vina  rp rn pb pd 0 0 pbra nbra vhga vlga vtpdba vtska kicka vdd 0 vco_vtoi
 xkicka kicka 0 cparasitic c=3f
 
 * loop break at the OTA outputs
@@ -84,7 +84,7 @@ xvnb   outnb 0     cparasitic c=50f
 * KICK stands for a ring node
 vqpb   outpb vipb  0
 vqnb   outnb vinb  0
-xvib   vipb  vinb  rp rn pb pd pbrb nbrb vhgb vlgb kickb vdd 0 vco_vtoi
+xvib   vipb  vinb  rp rn pb pd 0 0 pbrb nbrb vhgb vlgb vtpdbb vtskb kickb vdd 0 vco_vtoi
 xkickb kickb 0 cparasitic c=3f
 xcsp   sumb  rp    cap_cmim w=5.16u l=5.16u m=24
 xdap   sumb  rn    cap_cmim w=5.16u l=5.16u m=24
@@ -107,7 +107,7 @@ xvpc   outpc 0     cparasitic c=50f
 xvnc   outnc 0     cparasitic c=50f
 * V-to-I of the VCO core as load; its outputs only bias the ring's gates, and
 * KICK stands for a ring node
-xvic   outpc outnc rp rn pb pd pbrc nbrc vhgc vlgc kickc vdd 0 vco_vtoi
+xvic   outpc outnc rp rn pb pd 0 0 pbrc nbrc vhgc vlgc vtpdbc vtskc kickc vdd 0 vco_vtoi
 xkickc kickc 0 cparasitic c=3f
 lcc    cmcc  ctl   1e12
 

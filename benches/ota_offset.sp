@@ -54,7 +54,7 @@ xvn    outn  0     cparasitic c=50f
 
 * V-to-I of the VCO core as load; its outputs only bias the ring's gates, and
 * KICK stands for a ring node
-xvi    outp  outn  rp rn pb pd pbr nbr vhg vlg kick vdd 0 vco_vtoi
+xvi    outp  outn  rp rn pb pd 0 0 pbr nbr vhg vlg pdbv sk kick vdd 0 vco_vtoi
 xkick kick 0 cparasitic c=3f
 
 .control

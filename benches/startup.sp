@@ -62,9 +62,9 @@ xcsps    sumps rps    cap_cmim w=5.16u l=5.16u m=48
 xcsns    sumns rns    cap_cmim w=5.16u l=5.16u m=48
 
 * V-to-I of the VCO core on PB; KICK stands for a ring node
-xvif     outpf outnf rpf rnf pbf pdf pbrf nbrf vhgf vlgf kickf vddf 0 vco_vtoi
+xvif     outpf outnf rpf rnf pbf pdf 0 0 pbrf nbrf vhgf vlgf pdbf skf kickf vddf 0 vco_vtoi
 xkickf   kickf    0      cparasitic c=3f
-xvis     outps outns rps rns pbs pds pbrs nbrs vhgs vlgs kicks vdds 0 vco_vtoi
+xvis     outps outns rps rns pbs pds 0 0 pbrs nbrs vhgs vlgs pdbs sks kicks vdds 0 vco_vtoi
 xkicks   kicks    0      cparasitic c=3f
 
 * front-end top plates on VCMI, 48 cells a side, and the VCMI line

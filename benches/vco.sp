@@ -29,18 +29,19 @@ rpd      pd_src   pd     1k
 xbias    pd nb pb vcmi vdd 0 bias
 
 * input levels, split evenly about VCM
-* The opening level at 0 mV covers the wake-up and is measured again later.
+* The opening level at 0 mV covers the wake-up, with the settling of the swing reference, and is measured
+* again later.
 vinp_src inp_src vcm pwl(
-+   0n 0  250n 0  255n 0.0125  555n 0.0125
-+   560n 0.025  810n 0.025  815n 0.0375  1065n 0.0375
-+   1070n 0  1420n 0  1425n -0.0125  1875n -0.0125
-+   1880n -0.025  2730n -0.025  2735n -0.0375  2985n -0.0375
++   0n 0  700n 0  705n 0.0125  1005n 0.0125
++   1010n 0.025  1260n 0.025  1265n 0.0375  1515n 0.0375
++   1520n 0  1870n 0  1875n -0.0125  2325n -0.0125
++   2330n -0.025  3180n -0.025  3185n -0.0375  3435n -0.0375
 + )
 vinn_src inn_src vcm pwl(
-+   0n -0  250n -0  255n -0.0125  555n -0.0125
-+   560n -0.025  810n -0.025  815n -0.0375  1065n -0.0375
-+   1070n -0  1420n -0  1425n 0.0125  1875n 0.0125
-+   1880n 0.025  2730n 0.025  2735n 0.0375  2985n 0.0375
++   0n -0  700n -0  705n -0.0125  1005n -0.0125
++   1010n -0.025  1260n -0.025  1265n -0.0375  1515n -0.0375
++   1520n -0  1870n -0  1875n 0.0125  2325n 0.0125
++   2330n 0.025  3180n 0.025  3185n 0.0375  3435n 0.0375
 + )
 rinp     inp_src  vinp   1k
 rinn     inn_src  vinn   1k
@@ -52,8 +53,14 @@ xclks    clks      clks_src vdd 0 sg13g2_buf_4
 vphi1e   phi1e_src 0     pulse(0 {vdd} 47.4n 200p 200p 20.8n 50n)
 xphi1e   phi1e     phi1e_src vdd 0 sg13g2_buf_4
 
+* phases of the swing reference, held low until the power control releases them after PD falls
+vphi1    phi1_src  0     pulse(0 {vdd} 97.4n 200p 200p 21.2n 50n)
+xphi1    phi1      phi1_src vdd 0 sg13g2_buf_4
+vphi2    phi2_src  0     pulse(0 {vdd} 72.4n 200p 200p 21.4n 50n)
+xphi2    phi2      phi2_src vdd 0 sg13g2_buf_4
+
 * VCO, sampler and code loads
-xvco     vinp vinn vrefp vrefn pb pd ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 vdd_core 0 vco_core
+xvco     vinp vinn vrefp vrefn pb pd phi1 phi2 ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 vdd_core 0 vco_core
 xsmp     clks phi1e ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 pd
 +        code0 code1 code2 code3 code4 code5 code6 code7 vdd_smp 0 sampler
 xload0   load0    code0  vdd 0 sg13g2_inv_1
@@ -73,14 +80,14 @@ xload7   load7    code7  vdd 0 sg13g2_inv_1
 set num_threads=1
 set wr_singlescale
 save vinp vinn ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 vdd vcore#branch vsmp#branch
-tran 1n 2985n 0 0.25n
+tran 1n 3435n 0 0.25n
 rusage all
 
 * power at 0 mV, after the ring has settled
 let pcore = v(vdd)*vcore#branch
 let psmp = v(vdd)*vsmp#branch
-meas tran pcore_avg avg pcore from=1150n to=1420n
-meas tran psmp_avg avg psmp from=1150n to=1420n
+meas tran pcore_avg avg pcore from=1600n to=1870n
+meas tran psmp_avg avg psmp from=1600n to=1870n
 let core_power_uw = 1e6*pcore_avg
 let sampler_power_uw = 1e6*psmp_avg
 print core_power_uw sampler_power_uw

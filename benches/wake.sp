@@ -17,6 +17,9 @@ vrefn    refn_src 0      {vdd/2-0.2}
 rrefn    refn_src vrefn  20
 crefn    vrefn    0      1n
 
+* core current probe
+vcore    vdd      vdd_core 0
+
 * power-down held long enough for every node to settle, then released
 vpd      pd_src   0      pulse({vdd} 0 300n 200p 200p 10u 20u)
 rpd      pd_src   pd     1k
@@ -49,8 +52,14 @@ xclks    clks      clks_src vdd 0 sg13g2_buf_4
 vphi1e   phi1e_src 0     pulse(0 {vdd} 47.4n 200p 200p 20.8n 50n)
 xphi1e   phi1e     phi1e_src vdd 0 sg13g2_buf_4
 
+* phases of the swing reference, held low until the power control releases them 55 ns after PD falls
+vphi1    phi1_src  0     pulse(0 {vdd} 397.4n 200p 200p 21.2n 50n)
+xphi1    phi1      phi1_src vdd 0 sg13g2_buf_4
+vphi2    phi2_src  0     pulse(0 {vdd} 372.4n 200p 200p 21.4n 50n)
+xphi2    phi2      phi2_src vdd 0 sg13g2_buf_4
+
 * VCO, sampler and code loads
-xvco     vinp vinn vrefp vrefn pb pd ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 vdd 0 vco_core
+xvco     vinp vinn vrefp vrefn pb pd phi1 phi2 ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 vdd_core 0 vco_core
 xsmp     clks phi1e ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 pd
 +        code0 code1 code2 code3 code4 code5 code6 code7 vdd 0 sampler
 xload0   load0    code0  vdd 0 sg13g2_inv_1
@@ -64,14 +73,24 @@ xload7   load7    code7  vdd 0 sg13g2_inv_1
 
 * KLU for the sampler's large matrix. The 0.25 ns largest step keeps each sampler D edge inside a step:
 * the OSDI models have no voltage limiting, and a flop's inner nodes snapping within a 0.5 or 1 ns step
-* ran Newton away to NaN ('timestep too small' at node vdd).
-.option klu reltol=1e-3
+* ran Newton away to NaN ('timestep too small' at node vdd). trtol=2 shortens the steps over each PH
+* edge, where a sampler flop's input stage flipped within one 0.25 ns step and stopped the tt run.
+.option klu reltol=1e-3 trtol=2
 .control
 set num_threads=1
 set wr_singlescale
-save pd vprobe#branch ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7
+save pd vprobe#branch vcore#branch vrefp#branch vrefn#branch ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7
 tran 1n 2.3u 0 0.25n
 rusage all
+
+* core current under PD, with CLKS and PHI1E running
+meas tran icore_pd avg vcore#branch from=100n to=290n
+meas tran irefp_pd avg vrefp#branch from=100n to=290n
+meas tran irefn_pd avg vrefn#branch from=100n to=290n
+let ipd_core_ua = 1e6*icore_pd
+let ipd_ref_ua = 1e6*(abs(irefp_pd)+abs(irefn_pd))
+print ipd_core_ua ipd_ref_ua
+
 wrdata wake_trace.txt v(pd) i(vprobe) v(ph0) v(ph1) v(ph2) v(ph3) v(ph4) v(ph5) v(ph6) v(ph7)
 .endc
 

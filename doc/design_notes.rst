@@ -81,6 +81,19 @@ designed, unless an entry names the CI run of the README (section 5).
    failed on seed 2. Fix: nine steps of 5 mV over +/-20 mV, with threshold 0 swept downwards and threshold 6
    upwards. The bench then needs about 7 CPU-min at tt.
 
+1.15 Comparator for offset, kickback and PD current, not taken
+   Attempt: 20u/0.5u input devices and a single 0.5u/0.13u tail, 40 fF from S and from R to each of the four
+   gates to cancel the reset kick (a clock-driven cancellation had kicked the gates by 95 mV through the slow
+   tail), 40 fF on OM and OP so that the latch regenerates with 150 to 480 ps instead of 63 ps, and the dither
+   decoder and NOR latches on a rail that an 8u/0.5u PMOS header in the ladder cell opens under PD, with Q held
+   low. On the flash bench this gave an offset sigma of 4.45 mV over ten seeds at tt (5.8 mV before), a worst
+   threshold error of 3.3 / 1.9 / 3.5 mV at tt / ss / ff on its 5 mV grid (8.3 mV before at tt), 0.13 uA under
+   PD at ff (0.75 uA before) and 326 MOS. Cause for not taking it: the decision at 12.5 mV overdrive then takes
+   4.7 / 7.3 / 3.9 ns, so THERM settles 1 to 4 ns after PHI2 rises and DAC1 switches late in the transfer phase
+   while DAC2 does not. Kickback at ff also stays near 5 mV, because the reset kick grows with VCM - Vt and the
+   S/R cancellation only with VDD. The next attempt keeps the cancellation and the PD header with a latch fast
+   enough to settle THERM before PHI2.
+
 2 Integrator
 ============
 
@@ -212,10 +225,10 @@ designed, unless an entry names the CI run of the README (section 5).
    Cause: f went as I^0.79 (3.13 to 5.43 MHz for 2.5 to 5 uA), because each trip point moves with Vgs(I). Fix:
    differential stages clamped at VREFP and VREFN by replica-biased followers.
 
-3.12 Fixed-swing ring still sublinear, open
+3.12 Fixed-swing ring still sublinear
    Cause: in ring-only runs, 5 to 8.5 uA gave a frequency ratio of 1.58 to 1.64 against 1.70, and the slope at
    the crossing showed the same shortfall. It did not change with the cmim size, with half the current or with
-   the pair's L. This sets the 2.24 % at tt_1v20_27c.
+   the pair's L. This set the 2.24 % at tt_1v20_27c. Fix: see 3.22.
 
 3.13 Narrow mirror copies in weak inversion
    Cause: copies 0.25 to 0.5 um wide from 4 to 8 um masters carried far less than their ratio at low current, the
@@ -238,13 +251,57 @@ designed, unless an entry names the CI run of the README (section 5).
    Fix, partial: the Y sink was raised to half the ring current and a full-swing inverter drives PH. The sampler
    now follows the phases for 3.6 ns a cycle only (section 5.6).
 
-3.17 f0 spread, open
+3.17 f0 spread
    Cause: f0 = I0/(16 C Vsw) carries R0 and the cmim, and measured f0 spreads far wider than the +/-21 % that RC
-   alone explains (vco and wake benches). The switched-capacitor swing reference (swing = I0 R_sc, so f0 =
-   fs Csc/C), clocked by PHI1 and PHI2, is not built.
+   alone explains (vco and wake benches). Fix, partial: the switched-capacitor swing reference of 3.20; 3.21
+   gives what is left.
 
 3.18 Core power
    Cause: the first sizing took 139 uW for the core at tt. Fix: half the stage currents, 114 uW.
+
+3.19 Low clamps above their reference
+   Cause: the replica was a diode at about 0.27 V drain to source while the clamps' drains sit at VDD, so
+   drain-induced barrier lowering held the low level 30 to 50 mV above VREFN, and 13 mV higher at -50 mV than at
+   +50 mV. Fix: the replica's drain is at VDD, and an amplifier (MEA, MEB) holds its source at the swing
+   reference.
+
+3.20 Swing reference
+   CA and CB (15 um cap_cmim each) alternate between VREFP and VSC at PHI1 and PHI2 against an I0 copy, so the
+   swing is I0/(fs (CA + CB)). CF (1.25 pF) and RF with CF2 (100 kOhm, 0.5 pF) keep the 40 MHz packet ripple off
+   the amplifier. Cause of a hold at start-up: before I0 ran, the capacitors pulled VSC to VREFP. Fix: RDY (MRD
+   against MRP from PB) holds VSC at VREFN from the bias start until I0 passes half its value. With 0.5 um NMOS
+   switches the packets were incomplete at ss (swing 14 % high); 2 um switches fix it.
+
+3.21 f0 spread with the swing reference, open
+   Cause: device currents showed that the frequency follows the stage tail. The tail's drain (VREFP less the
+   pair's Vgs) is 0.24 V at ss and 0.56 V at ff, while the master's drain is at its gate voltage, 0.5 V and
+   0.25 V. The tail therefore carries 0.45 of the master current at ss and 0.59 at ff, and the V-to-I adds an I0
+   offset of 4 to 15 %. Units of 0.5/1.5 um and a cascode on MPI leave f0 at 3.91 / 4.92 / 5.90 MHz (ss / tt /
+   ff). The next step is a master whose drain follows the tail's, or a swing reference fed from a replica tail.
+
+3.22 Ring bow
+   Cause: the tail's share of the master current falls 8 to 12 % over +/-50 mV, and the delay per unit tail
+   current rises about 7 % with current. Fix: the replica source sits on RS (19 kOhm), which carries a quarter
+   of the ring current, so the low clamps rise with the current, and the followers' tail is raised to 0.75 I0.
+   The ring's f/I stays within 2 % from -25 to +50 mV. The -50 mV point still reads high at tt and ff, where the
+   V-to-I nears zero ring current (inl_pct 1.20 / 0.66 / 2.15 % at tt / ss / ff).
+
+3.23 Slow V-to-I
+   Cause: the 4u/4u feedback gates (0.4 pF on D1, D2) settled the ring current with a time constant of about
+   40 ns, so levels measured after a large step read wrong. Fix: 2u/2u; the ring current now settles within
+   75 ns of a 75 mV step.
+
+3.24 Core current under PD
+   Cause: NMOS legs with VDD across them drew 2.36 uA at ff (Y pull-downs 1.29 uA, MPC 0.32, tails 0.28,
+   restorer tails 0.10, I0 copies 0.15). Fix: every NMOS current source sits on SK, a 4 um footer opened under
+   PD. NBR, G, VLG and RDY are pulled to SK rather than VSS, because diode masters conducted backwards from the
+   floating SK. Y is pulled high (PH low) in place of X low, which had let 0.3 uA a stage through the restorer.
+   PR is pulled to VDD, and the swing-reference hold opens under PD. Result 0.149 uA at ff.
+
+3.25 Newton stall at a PH edge
+   Cause: PH rose 0.28 V in each of two 0.25 ns steps and a sampler flop's input stage flipped inside one (vco
+   bench at ff on an earlier netlist, wake bench at tt). Fix, partial: trtol=2 in the wake bench, at about 30 %
+   more CPU. The vco bench runs at all three corners without it, which moves the stop rather than curing it.
 
 4 Clock, logic and top level
 ============================
@@ -444,3 +501,19 @@ diagnosis only, and no figure of a row comes from it. Cycle counts start at the 
    Fix: the d_cosim wrapper hands ISO to the modules one picosecond late, so the reset rises from unknown;
    tests/test_digital_events.py runs the wrapper in Icarus from a reset held from time zero and fails on any
    unknown output.
+
+5.17 Newton stops late in the run, open
+   With the logic and sampler event driven, the DC runs at tt, ss and ff (before the new VCO core, machine
+   shared) stopped with 'timestep too small' after 108 cycles (dc_neg, tt), 104 (dc_pos, ff) and 55 (dc_pos,
+   ss), 5.2, 4.2 and 7.7 ns after a CLK rise, where the RC tap starts phase 1 and the DAC drivers and bootstrap
+   switches move. Cause: ngspice lets a failing Newton solve run at least 100 iterations whatever itl4 says, and
+   without voltage limiting in the kit's models such a solve ends far from any solution, which the retries
+   start from. The same deck in a traced build of the same sources ran through the instant of the ss stop, so a
+   stop depends on the exact steps taken. Fix, partial: the combs after each CLK edge run to 9.25 ns, past the
+   phase-1 drivers at ss. The next step is to find which node leaves first at such an instant in a traced run
+   that stops, and to make that edge one the step control sees.
+
+5.18 First runs through the averaging window
+   dc_pos at tt with the logic and sampler event driven, the old VCO core and combs to 7 ns ran its 121
+   cycles: error_pct 0.50 %, power 0.582 mW, 259 points, 44 rejections and 1,431 Newton iterations a cycle,
+   24.6 CPU-s a cycle and 50.5 CPU-min for the run, on a machine running seven other simulations.

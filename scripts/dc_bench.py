@@ -36,10 +36,10 @@ BITS = [f"therm{i}" for i in range(7)] + [f"code{i}" for i in range(8)]
 
 # Breakpoint combs after the CLK edges: start, end and spacing, in seconds after the rise and after the fall.
 # The RC tap of the delay line moves 3.2 to 5.5 ns after each CLK edge over the corners, and the phases, the
-# sampler, the logic, the DAC drivers and the rails all switch on it. Each breakpoint restarts the time step
-# small, so no kit-cell edge there falls inside a long step: the OSDI models have no voltage limiting, so a long
-# step across such an edge sends Newton away, and ngspice retries from the diverged iterate.
-COMB = {"rise": ((2.75e-9, 7.0e-9, 0.5e-9),), "fall": ((2.75e-9, 7.0e-9, 0.5e-9),)}
+# DAC drivers, the bootstrap switches and the rails switch on it until about 9 ns at ss. Each breakpoint restarts
+# the time step small, so no kit-cell edge there falls inside a long step: the OSDI models have no voltage
+# limiting, so a long step across such an edge sends Newton away, and ngspice retries from the diverged iterate.
+COMB = {"rise": ((2.75e-9, 9.25e-9, 0.5e-9),), "fall": ((2.75e-9, 9.25e-9, 0.5e-9),)}
 
 # PD falls at WAKE; the header then raises the switched rail and every standard cell powers up at once, so the
 # PD source carries a comb of its own over the first nanoseconds after it.

@@ -39,7 +39,7 @@ xflash     INP INN VREFP VREFN CLKC DITH0 DITH1 PD
 
 * stage 2: integrator and VCO quantizer
 xintegrate SUMP SUMN OUTP OUTN VCM VCMI PHI1 PHI2 ISO NB PB PD VDD VSS integrator
-xvco       OUTP OUTN VREFP VREFN PB PD PH0 PH1 PH2 PH3 PH4 PH5 PH6 PH7 VDD VSS vco_core
+xvco       OUTP OUTN VREFP VREFN PB PD PHI1 PHI2 PH0 PH1 PH2 PH3 PH4 PH5 PH6 PH7 VDD VSS vco_core
 
 * logic and sampler
 xdigital   PHI2 ISO THERM0 THERM1 THERM2 THERM3 THERM4 THERM5 THERM6 CLKS PHI1E PH0 PH1 PH2 PH3 PH4 PH5 PH6 PH7

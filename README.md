@@ -83,9 +83,10 @@ xschem cells, the mapped logic).
 | Command | What it does |
 |---|---|
 | `make dc` | the main job: the whole modulator on transistors at the typical corner, converting +half and -half scale for 120 cycles (dc_pos and dc_neg) |
-| `make test` | the tests of the measurement scripts, the netlist converter and the Liberty writer |
+| `make test` | the tests of the measurement scripts, the netlist converter and the Liberty writer, and the event-driven digital block in Icarus |
 
-Other targets: `make netlists`, `make logic`, `make count` (MOS in the whole netlist), `make signoff` (every row),
+Other targets: `make netlists`, `make logic`, `make count` (MOS in the macro and in the whole-modulator run),
+`make signoff` (every row),
 `make overload` and `make pd-exit` (long runs outside CI), `make flash-mismatch` (the flash bench over ten
 mismatch seeds at tt), `make power-ctl` (the power control block alone at the three corners), `make ci`.
 
@@ -116,20 +117,29 @@ The leaf cells are xschem schematics in cells/, netlisted by the build; the leve
 SPICE in spice/. The control logic is SystemVerilog in rtl/, mapped to sg13g2 cells by Yosys for the fewest MOS
 and converted to a SPICE subcircuit (build/logic/mod_logic.spice, generated).
 
-The blocks and their MOS counts (make count) are listed below. The whole netlist holds 2,362 MOS against the
-1,800 that the CPU budget of a whole-modulator run allows. The clock generator, logic and sampler sit on the
-switched rail VDDS behind the power control's header; every other block is always on.
+The logic and the sampler form one subcircuit, modulator_digital, in two views. spice/digital.spice holds the
+kit cells of the macro (the mapped logic and the sampler's flops, latches and XOR gates), which the idle bench
+simulates for the PD current. spice/digital_events.spice runs the same RTL (rtl/*.sv, the sampler as
+rtl/sampler.sv) in Icarus through ngspice's d_cosim, behind adc_bridge inputs at half the supply and with a kit
+inverter on the switched rail at every output and on every VCO phase as its sampler load; the DC runs use this
+view (design notes 5.13).
+
+The blocks and their MOS counts (make count) are listed below. The macro holds 2,293 MOS with its logic as kit
+cells, and the netlist of the whole-modulator runs 1,249, against the 1,800 that the CPU budget of such a run
+allows. The clock generator, logic and sampler sit on the switched rail VDDS behind the power control's header;
+every other block is always on.
 
 | Block | Files | MOS | Contents |
 |---|---|---|---|
 | Clock | spice/clkgen.spice | 114 | on the switched rail; sg13g2_lgcp_1 gate enabled by ISO low, one delay line of about 3.8 ns (three delay cells, then an rppd-cap_cmim RC) whose taps give both non-overlap gaps, PHI1E/PHI1, PHI2E/PHI2, CLKC, and CLKS, which is low only between the CLK fall and the RC tap |
 | Bias | cells/bias.sch | 28 | current set by one NMOS threshold across an rppd (10.1 to 11.1 uA over the corners), a start-up latch that draws nothing once the core runs, PD switches and footers, 10 uA mirror gates NB and PB, VCMI of about 0.30 V from a follower with a cap_cmim reservoir |
-| Front end | spice/frontend.spice, cells/fe_*.sch | 442 | one bootstrap circuit a side driving the 8 input switches, 8 Cs units and 8 DAC2 units a side (3 cap_cmim cells each, one differential unit cell for both DACs), top-plate switches to VCMI and the summing nodes |
+| Front end | spice/frontend.spice, cells/fe_*.sch | 354 | one bootstrap circuit a side driving the 8 input switches, 8 Cs units and 8 DAC2 units a side (3 cap_cmim cells each), their drivers trimmed to each unit's tie-offs (fe_dac1_unit, fe_dac2_unit, and the general fe_dac_unit for unit 7), top-plate switches to VCMI and the summing nodes |
 | Flash | spice/flash.spice, cells/fl_*.sch | 332 | 7 StrongARM comparators (12u/0.3u input pairs, 8u/0.3u latch, stacked tail) with NOR latches, 64-segment rppd ladder opened by PD, two 4:1 tap muxes a comparator moving both references by half the dither |
-| Logic | rtl/*.sv, build/logic/mod_logic.spice | 596 | DWA pointer p = (p + k) mod 7 advanced at the fall of PHI2, rotator, 2-bit dither counter advanced at its rise; on the switched rail |
 | Integrator | spice/integrator.spice, cells/ota.sch, cells/cmfb.sch, cells/int_ci.sch | 59 | folded-cascode OTA with PMOS input pair and short PD footers, switched-capacitor CMFB, Ci of 135 cells a side, reset switches |
-| VCO core | spice/vco_core.spice, cells/vco_*.sch | 182 | I0 = (VREFP - VREFN)/80 kOhm, V-to-I of two constant-current followers with rppd degeneration between their sources, 8 differential stages clamped to a swing of VREFP - VREFN with a cap_cmim across each, restorer pair and phase driver slaved to the ring current |
-| Sampler | spice/sampler.spice | 498 | on the switched rail; 8 sg13g2_dfrbpq_1 on CLKS, 8 sg13g2_dlhrq_1 latches holding the previous sample (open during PHI1E) and 8 sg13g2_xor2_1, reset while ISO is high |
+| VCO core | spice/vco_core.spice, cells/vco_*.sch | 201 | I0 = (VREFP - VREFN)/80 kOhm, V-to-I of two constant-current followers with rppd degeneration between their sources, 8 differential stages whose swing a switched-capacitor reference on PHI1 and PHI2 sets to I0/(fs (CA + CB)), low clamps raised with the ring current through RS, restorer pair and phase driver slaved to the ring current, every NMOS source on a footer opened by PD |
+| Logic | rtl/dither.sv, rtl/dwa.sv, rtl/mod_logic.sv; build/logic/mod_logic.spice | 596 as kit cells | DWA pointer p = (p + k) mod 7 advanced at the fall of PHI2, rotator, 2-bit dither counter advanced at its rise; on the switched rail |
+| Sampler | spice/sampler.spice, rtl/sampler.sv | 498 as kit cells | on the switched rail; 8 sg13g2_dfrbpq_1 on CLKS, 8 sg13g2_dlhrq_1 latches holding the previous sample (open during PHI1E) and 8 sg13g2_xor2_1, reset while ISO is high |
+| Digital block, event driven | spice/digital_events.spice, spice/digital_events.sv | 50 | the logic and sampler in d_cosim, with 25 kit inverters as its analog side |
 | Power control | spice/power_ctl.spice | 111 | always on: NAND that stops CLK at the pin under PD, PMOS header of the switched rail VDDS with 9.6 pF of decap, power-good, clock gate, two flops that release ISO at the second gated clock, NMOS clamps that hold the phase, comparator-clock and dither lines low while ISO is high; ISO also holds Ci shorted |
 
 ## 5 CPU cost
