@@ -8,7 +8,9 @@
 * ------------------------------------------------------------------------------
 
 * supply ramps of 10 us and 1 ms, each feeding its own bias cell and loads
-vfast    fast_src 0      pwl(0 0 10u {vdd})
+* The fast ramp carries a corner every 0.5 us, so the step restarts short while the bias and the V-to-I pass
+* through weak inversion; at ss a 200 ns step there sent Newton away.
+vfast    fast_src 0      pwl(0u {vdd*0} 0.5u {vdd*0.05} 1u {vdd*0.1} 1.5u {vdd*0.15} 2u {vdd*0.2} 2.5u {vdd*0.25} 3u {vdd*0.3} 3.5u {vdd*0.35} 4u {vdd*0.4} 4.5u {vdd*0.45} 5u {vdd*0.5} 5.5u {vdd*0.55} 6u {vdd*0.6} 6.5u {vdd*0.65} 7u {vdd*0.7} 7.5u {vdd*0.75} 8u {vdd*0.8} 8.5u {vdd*0.85} 9u {vdd*0.9} 9.5u {vdd*0.95} 10u {vdd*1})
 rfast    fast_src vddf   1
 vslow    slow_src 0      pwl(0 0 1m {vdd})
 rslow    slow_src vdds   1

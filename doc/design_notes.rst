@@ -517,3 +517,9 @@ diagnosis only, and no figure of a row comes from it. Cycle counts start at the 
    dc_pos at tt with the logic and sampler event driven, the old VCO core and combs to 7 ns ran its 121
    cycles: error_pct 0.50 %, power 0.582 mW, 259 points, 44 rejections and 1,431 Newton iterations a cycle,
    24.6 CPU-s a cycle and 50.5 CPU-min for the run, on a machine running seven other simulations.
+
+5.19 Start-up bench at ss with the new V-to-I load
+   Cause: with the V-to-I of the swing-reference core as its load, the start-up bench at ss_1v08_m40c stopped
+   with 'timestep too small' at 5.06 us of the 10 us ramp (node vddf), where the bias and the V-to-I pass through
+   weak inversion in steps of up to 200 ns. Fix: the fast ramp's PWL carries a corner every 0.5 us. The bench
+   then reads 11.07 / 11.08 / 10.08 uA at tt / ss / ff.

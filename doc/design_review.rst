@@ -170,18 +170,19 @@ what covers each now, and plainly where that is not built yet.
        no voltage limiting, a kit-cell edge inside a long step sends Newton away, and ngspice 45 retries from the
        diverged iterate until it is NaN.
      - serious
-     - Breakpoint combs on the CLK source after each edge, a 0.5 ns largest step, a sampler that follows the VCO
-       phases for 3.6 ns a cycle instead of 25 ns, and a VCO core with no regenerative node (design notes, section
-       5). Newton still fails at a sampler flop that samples a phase edge, and at clock-driven kit-cell edges in
-       steps of 0.25 to 0.5 ns, so runs at tt and ff still stop within about 1 us.
-     - dc_pos and dc_neg at every corner and sample in CI: pending (signoff/pending, sim:newton_stall). The runs
+     - Breakpoint combs on the CLK source after each edge, a VCO core with no regenerative node, and the logic and
+       sampler event driven in the DC runs (d_cosim), so no flop samples an asynchronous phase edge at transistor
+       level (design notes, section 5). Every DC run of CI finished its 121 cycles; with the previous VCO core
+       some runs stopped after 55 to 108 cycles where phase 1 starts (design notes 5.17).
+     - dc_pos and dc_neg at every corner and sample in CI: met; sim:newton_stall in signoff/pending. The runs
        print points, rejections, iterations and CPU a cycle.
    * - 11
      - A whole-modulator run cost 40 to 48 CPU-s a cycle with 2,371 MOS, so ten runs did not fit CI.
      - serious
-     - The DC deck no longer simulates twice; second sampler bank as latches (96 MOS fewer); logic mapped for the
-       fewest MOS (34 fewer). Trimmed DAC drivers saved 254 MOS but cost tracking and DAC weight at ss and were
-       reverted. A cycle at tt costs about 40 CPU-s, 80 CPU-min a run.
+     - The DC deck no longer simulates twice. The point doubling with XSPICE came from ngspice cutting trtol to 1
+       for any XSPICE instance; the DC runs set xtrtol (design notes 5.12), and the logic and sampler run event
+       driven (1,094 MOS out of the run). DAC unit drivers trimmed to their tie-offs. A cycle at tt costs about
+       24 CPU-s, about 50 CPU-min a run, and CI runs the ten runs in one round.
      - points_per_cycle, iterations_per_cycle and cpu_s_per_cycle of every dc run; README section 5; budget:cpu and
        budget:transistors in signoff/pending.
    * - 12
@@ -198,19 +199,21 @@ what covers each now, and plainly where that is not built yet.
        a
        weak-inversion pair that goes as 1/T.
      - serious
-     - New VCO core: I0 = (VREFP - VREFN)/R0, V-to-I of constant-current followers with rppd degeneration, fixed-
-       swing differential ring, restorer slaved to the ring current, no node beyond a rail. INL is 2.10 % at tt and
-       3.95 % at ss (the ring stays sublinear), and f0 spreads from 3.6 to 8.3 MHz.
-     - vco bench with the bias cell at every corner (vco_linearity pending); wake bench; review:f0_window,
-       review:vco_ceiling and review:loop_gain in signoff/pending.
+     - New VCO core: I0 = (VREFP - VREFN)/R0, V-to-I of constant-current followers with rppd degeneration,
+       differential ring whose swing a switched-capacitor reference sets, low clamps raised with the ring current,
+       restorer slaved to the ring current, no node beyond a rail. INL is 1.20 / 0.66 / 2.15 % at tt / ss / ff,
+       and f0 spreads from 3.9 to 5.9 MHz.
+     - vco bench with the bias cell at every corner (vco_linearity pending); wake bench (met at every corner);
+       review:f0_window and review:vco_ceiling in signoff/pending.
    * - 14
      - Power-down current 7.56 uA at ff, 3.9 uA of it in standard cells.
      - serious
      - Bias, OTA, CMFB and integrator under PD cut from 1.35 to 0.27 uA at ff with short footers and switches. The
        always-on power control (header, power-good, clock gate, release flops, isolation clamps) is built and
        wired into the top level with the clock generator, logic and sampler on the switched rail, which takes the
-       modulator from 8.30 to 5.03 uA at ff; the new VCO core still draws 2.36 uA and the flash 0.75 uA under PD.
-     - pd_current row on the idle bench (5.03 uA at ff, pending); power_ctl bench outside CI; review:pd_domain in
+       modulator from 8.30 to 5.03 uA at ff. Every NMOS source of the VCO core now sits on a footer opened by PD
+       (0.15 uA at ff, 2.36 before); the flash still draws 0.75 uA.
+     - pd_current row on the idle bench (pending); power_ctl bench outside CI; review:pd_domain in
        signoff/pending. The planted PD fault is not built yet.
    * - 15
      - Comparator offset sigma about 10.7 mV, which uses the whole allowance between the residue and the VCO
@@ -254,15 +257,15 @@ The plan revised after the first cut was reviewed once more by hand calculation 
        ceiling steers the pair fully inside +/-50 mV (3.4 to 4.1 % INL).
      - serious
      - The V-to-I takes its slope from rppd degeneration between two constant-current followers, so it never steers
-       fully; the ceiling is 9.16 MHz (1.74 f0) at tt but 13.2 MHz at ff.
+       fully; the ceiling is 9.90 MHz at tt and 10.85 MHz at ff, above 1.8 f0 and 9.5 MHz.
      - vco bench at every corner: inl_pct, f0_mhz, kv_mhz_per_v, fmax_mhz (review:vco_ceiling pending).
    * - 19
      - I0 from the beta multiplier puts the loop gain at 1.46 at ss and 0.68 at ff.
      - serious
-     - I0 comes from (VREFP - VREFN) across an rppd, never from the bias. Kv/f0 is 12.3 /V at tt and 13.2 /V at ss,
-       but the loop gain is 0.68 at ss, because f0 itself spreads (the switched-capacitor swing reference is not
-       built).
-     - vco bench prints kv_over_f0_per_v and loop_gain at every corner; review:loop_gain in signoff/pending.
+     - I0 comes from (VREFP - VREFN) across an rppd, never from the bias, and the ring's swing from a
+       switched-capacitor reference. Kv/f0 is 13.5 / 14.5 / 11.0 /V and the loop gain 0.95 / 0.81 / 0.93 at
+       tt / ss / ff.
+     - vco bench prints kv_over_f0_per_v and loop_gain at every corner.
    * - 20
      - PD falling while CLK is low lets the clock gate pass an edge before the switched rail is up, and the
        release count can start from a half-powered state.
@@ -276,8 +279,9 @@ The plan revised after the first cut was reviewed once more by hand calculation 
      - At the measured cost of a Newton iteration, the 30 CPU-min budget allows only 1,560 to 1,870 MOS and three
        iterations at 250 points a cycle.
      - serious
-     - 2,362 MOS in the whole-run netlist (2,371 before), with the power control's 111, about 300 points and 1,500 iterations a cycle; the dc
-       benches are stopped at 30 minutes in CI so that CI keeps its time, and their rows stay pending.
+     - 1,249 MOS in the whole-run netlist with the logic and sampler event driven (2,293 in the macro with its
+       logic as kit cells), about 290 points and 1,430 to 1,540 iterations a cycle, so a run costs 48 to 52 CPU-min
+       against 30. CI runs the ten runs at once with more jobs than cores, and stops any at 90 minutes.
      - dc runs print their cost; make count; README section 5; budget rows in signoff/pending.
    * - 22
      - A gated lgcp_1 still takes about 0.3 uA from a running CLK at ff, and about 35 isolation lines add 9 to

@@ -24,8 +24,9 @@ integrator. They are too long for CI and are started by make. Both use the deck 
    * - ``make overload``
      - 1.5 x full scale (+0.6 V) for 100 cycles (5 us), then +half scale for 140 cycles; error_pct over the last
        100 cycles, within +/-1 % of span if the loop has recovered.
-     - Not run yet. Whole-modulator runs still stop with 'timestep too small' within about 1 us (design notes,
-       section 5.10), and cost about 40 CPU-s a cycle, so 240 cycles would take about 2.7 CPU-hours.
+     - Not run yet. A whole-modulator run now costs about 24 CPU-s a cycle with the logic and sampler event
+       driven, so 240 cycles take about 100 CPU-min, and Newton still stops some runs after 50 to 110 cycles
+       (design notes 5.17).
    * - ``make pd-exit``
      - The integrator outputs preset to +0.3 V differential while PD is high, then +half scale for 120 cycles
        after PD falls; error_pct over cycles 21 to 120.

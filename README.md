@@ -22,58 +22,61 @@ where k is the number of ones in THERM and count the number of ones in CODE.
 
 ## 1 Results
 
-The table below gives the second transistor-level cut, in which every block bench takes its bias from the bias cell
-and its load from the next stage. Every figure comes from the schematic (no block is drawn yet), from the bench and
-corner named, in the runs listed at the end of section 5. The CI run gave the same figures as the block runs named
-beside them for every row that it measured. Rows that are not met, or not measured, are listed in signoff/pending
-with their reasons.
+The table below gives the third transistor-level cut. Every block bench takes its bias from the bias cell and its
+load from the next stage, and the whole-modulator runs hold every analog block as transistors with the logic and
+sampler event driven (section 4). Every figure comes from the schematic (no block is drawn yet), from the bench
+and corner named, in the runs listed at the end of section 5. Rows that are not met, or not measured, are listed
+in signoff/pending with their reasons.
 
 | Row (limit) | tt_1v20_27c | ss_1v08_m40c | ff_1v32_125c | Bench | Run | Status |
 |---|---|---|---|---|---|---|
-| dc_pos_typical, dc_pos (within +/-1 % of span) | stopped at cycle 21.3 | stopped at cycle 10.8 | stopped at cycle 6.7 | dc_pos | CI | pending |
-| dc_neg_typical, dc_neg (within +/-1 % of span) | stopped at cycle 15.0 | stopped by the 30-minute limit | stopped at cycle 5.1 | dc_neg | CI | pending |
-| dc_pos_mismatch, dc_neg_mismatch (2 samples) | dc_pos stopped at cycles 4.9 and 3.1, dc_neg at 15.9 and 3.1 | | | dc_pos, dc_neg | CI | pending |
-| power (at most 1.2 mW, tt) | not measured | | | dc_pos | | pending |
-| pd_current (at most 2 uA, ff) | | | 5.03 uA | idle | R8, CI | pending |
-| sampling_cap (at least 0.5 pF) | 1.002 pF | 1.097 pF | 0.903 pF | frontend | R6, CI | met |
-| input_switch (at most 0.01 %) | 0.00039 % | 0.0067 % | 0.00084 % | frontend | R6, CI | met |
-| ota_gain (at least 46 dB) | 56.4 dB | 57.8 dB | 52.4 dB | ota | R5, CI | met |
-| ota_phase_margin (at least 60 deg, phi1 and phi2) | 68.7, 83.2 | 68.5, 82.4 | 69.0, 82.4 | ota | R5, CI | met |
-| ota_cm_phase_margin (at least 60 deg, phi1 and phi2) | 90.5, 88.9 | 88.4, 75.6 | 91.4, 91.5 | ota | R5, CI | met |
-| ota_offset (sigma at most 1 mV, 30 samples) | 0.613 mV | | | ota_offset | R5, CI | met |
-| vco_linearity (at most 1 %) | 2.10 % | 3.95 % | stopped at 1.09 us | vco | R6, CI | missed, pending |
-| wake (at most 1 us) | 0.410 us | 0.569 us | count 6.28, outside 2..6 | wake | R6, CI | pending |
-| bias_startup (at least 1 uA, 10 us and 1 ms ramps) | 11.07, 11.07 uA | 11.08, 11.08 uA | 10.08, 10.08 uA | startup | R5, CI | met |
+| dc_pos_typical, dc_pos (within +/-1 % of span) | +0.125 % | 0.000 % | +0.125 % | dc_pos | CI | met |
+| dc_neg_typical, dc_neg (within +/-1 % of span) | -0.125 % | 0.000 % | -0.125 % | dc_neg | CI | met |
+| dc_pos_mismatch, dc_neg_mismatch (2 samples at tt) | dc_pos 0.000 and +0.125 %, dc_neg 0.000 and -0.125 % | | | dc_pos, dc_neg | CI | met |
+| power (at most 1.2 mW, tt) | 0.588 mW | | | dc_pos | CI | met |
+| pd_current (at most 2 uA, ff) | | | 2.42 uA | idle | CI | missed, pending |
+| sampling_cap (at least 0.5 pF) | 1.000 pF | 1.097 pF | 0.900 pF | frontend | CI | met |
+| input_switch (at most 0.01 %) | 0.00040 % | 0.0072 % | 0.00084 % | frontend | CI | met |
+| ota_gain (at least 46 dB) | 56.4 dB | 57.8 dB | 52.4 dB | ota | CI | met |
+| ota_phase_margin (at least 60 deg, phi1 and phi2) | 68.7, 83.3 | 68.6, 82.5 | 69.1, 82.5 | ota | CI | met |
+| ota_cm_phase_margin (at least 60 deg, phi1 and phi2) | 90.1, 89.0 | 88.1, 75.7 | 91.1, 91.6 | ota | CI | met |
+| ota_offset (sigma at most 1 mV, 30 samples) | 0.613 mV | | | ota_offset | CI | met |
+| vco_linearity (at most 1 %) | 1.20 % | 0.66 % | 2.15 % | vco | R9, CI | missed, pending |
+| wake (at most 1 us) | 0.832 us | 0.593 us | 0.968 us | wake | R9, CI | met |
+| bias_startup (at least 1 uA, 10 us and 1 ms ramps) | 11.07 uA | 11.08 uA | 10.08 uA | startup | R11 | met |
 | sndr, model_agreement, logic, flow rows | | | | | | not built, pending |
+
+A DC run averages integer codes over 100 cycles, so its error moves in steps of 0.0625 % of span; every run read
+the ideal +/-4.00 LSB or missed it by 0.02 LSB. The power row comes from the supply and reference pins of the
+dc_pos run, where the logic and sampler are event driven; their kit cells drew 8 uW more than the event-driven
+block in a three-cycle run at tt (design notes 5.13), which the row does not hold.
 
 Further figures of the same runs follow. They are printed by the benches but judged by no row.
 
 | Figure | tt_1v20_27c | ss_1v08_m40c | ff_1v32_125c | Bench | Run |
 |---|---|---|---|---|---|
-| NB copy of the bias cell | 11.07 uA | 11.08 uA | 10.08 uA | startup | R5 |
+| NB copy of the bias cell | 11.07 uA | 11.08 uA | 10.08 uA | wake | CI |
 | VCMI | 0.300 V | 0.288 V | 0.290 V | ota (operating point) | R5 |
 | OTA and CMFB power | 307 uW | 246 uW | 341 uW | ota_offset | R5 |
 | OTA phi2 time constant | 2.76 ns | 2.58 ns | 3.29 ns | ota | R5 |
 | OTA input noise, 10 Hz to 100 kHz (estimate from .noise) | 13.6 uV | 11.9 uV | 15.8 uV | ota | R5 |
-| V-to-I input capacitance a side | 114.6 fF | 109.0 fF | 121.8 fF | ota | R5 |
-| DAC2-to-DAC1 unit charge ratio | 1.0000 | 0.99997 | 0.99865 | frontend | R6 |
-| VCO f0 | 5.25 MHz | 3.64 MHz | about 8.3 MHz before the stop | vco | R6, R3 |
-| VCO Kv (fit over +/-50 mV), Kv/f0 | 64.5 MHz/V, 12.3 /V | 48.1 MHz/V, 13.2 /V | | vco | R6 |
-| Loop gain a g | 0.92 | 0.68 | | vco | R6 |
-| VCO frequency at +75 mV (ceiling) | 9.16 MHz | 6.01 MHz | 13.2 MHz | vco | R6, R3 |
-| VCO core and sampler power | 115 and 12 uW | 80 and 8 uW | | vco | R6 |
+| V-to-I input capacitance a side, AC at the operating point | 82.4 fF | 79.4 fF | 86.8 fF | scratch deck | R9 |
+| DAC2-to-DAC1 unit charge ratio | 1.00002 | 0.99987 | 0.99860 | frontend | CI |
+| VCO f0 | 4.92 MHz | 3.91 MHz | 5.90 MHz | vco | R9, CI |
+| VCO Kv (fit over +/-50 mV), Kv/f0 | 66.6 MHz/V, 13.5 /V | 56.8 MHz/V, 14.5 /V | 65.2 MHz/V, 11.0 /V | vco | R9, CI |
+| Loop gain a g | 0.95 | 0.81 | 0.93 | vco | R9, CI |
+| VCO frequency at +75 mV (ceiling) | 9.90 MHz | 7.80 MHz | 10.85 MHz | vco | R9, CI |
+| VCO core and sampler power | 104 and 11 uW | 78 and 8 uW | 132 and 18 uW | vco | R9 |
+| VCO core under PD, CLKS and PHI1E running | 0.0008 uA | 0.00004 uA | 0.149 uA | wake | R9 |
 | Comparator offset sigma, comparators 0 and 6, ten seeds | 5.8 mV | | | flash | R4 |
 | Flash decision time at 12.5 mV overdrive | 0.57 ns | 1.04 ns | | flash | R4 |
 | Power control alone: PD current from VDD, CLK running | 0.003 uA | 0.001 uA | 0.49 uA | power_ctl | R4 |
-| Modulator under PD before the switched rail was wired | | | 8.30 uA | idle | R6 |
 | Power control alone: release after PD falls | 55.1 ns | 55.4 ns | 54.9 ns | power_ctl | R4 |
 
-Every block bench now runs on the bias cell, and so does the wake bench's VCO. The rows that read met on ideal bias
-sources in the first cut stay met on the bias cell, whose current no longer spreads (10.1 to 11.1 uA where the beta
-multiplier gave 7.4 to 19.5 uA). The redesigned VCO core misses its row, and at ff it runs so fast that the wake
-bench's count check fails where the first cut passed. The whole modulator converts (a 12-cycle run at tt averaged
-+4.45 LSB over cycles 2 to 12 for +4.00, R7), but no run has yet reached its averaging window (the longest, dc_pos
-at tt in CI, stopped at cycle 21.3). Section 5 gives the cost and the Newton failures that remain.
+Every row of the whole modulator is met at its corners and samples except pd_current. The VCO core with its
+switched-capacitor swing reference meets wake and the loop-gain window at every corner and draws almost nothing
+under PD, but misses vco_linearity at tt and ff and keeps an f0 spread of -21 to +20 % (design notes 3.21 and
+3.22). Section 5 gives the cost of the runs.
 
 ## 2 Running
 
@@ -145,42 +148,46 @@ every other block is always on.
 ## 5 CPU cost
 
 A whole-modulator run is a transient of 122 cycles (6.16 us) through the kit's PSP and r3_cmc models in ngspice,
-from $SIGNOFF_HEADER and $SIGNOFF_NETLIST. The CLK source carries breakpoint combs after each edge (design notes,
-section 5), every run prints its points, rejected points, Newton iterations and CPU time a cycle, and it writes a
-histogram of its points over the cycle (points.txt in its run folder). The table below gives the cost of each run
-of the CI run; no run has yet reached its 122 cycles.
+from $SIGNOFF_HEADER and $SIGNOFF_NETLIST, with the logic and sampler event driven (section 4). Three things set
+its cost. ngspice sets trtol to 1 as soon as a circuit holds an XSPICE instance, which had doubled the points of
+every run that tried event-driven logic, so the DC deck sets xtrtol to 14 (design notes 5.12). The logic and
+sampler leave 1,094 MOS out of the transistor netlist, which halves the time of a Newton iteration, and the
+sampler's flops no longer regenerate from an asynchronous phase edge inside a time step (5.13). The CLK source
+carries breakpoint combs every 0.5 ns from 2.75 to 9.25 ns after each edge, the largest step is 1 ns, and every
+run prints its points, rejected points, Newton iterations and CPU time a cycle and writes a histogram of its points
+over the cycle (points.txt in its run folder).
 
-| Run (CI) | cycles after wake before Newton stopped it | accepted points a cycle | Newton iterations a cycle | CPU-s a cycle |
-|---|---|---|---|---|
-| dc_pos, tt_1v20_27c | 21.3 | 318 | 3,271 | 51 |
-| dc_pos, ss_1v08_m40c | 10.8 | 315 | 3,143 | 49 |
-| dc_pos, ff_1v32_125c | 6.7 | 333 | 3,021 | 49 |
-| dc_pos, tt_1v20_27c, samples 1 and 2 | 4.9 and 3.1 | 334, 338 | 3,098, 2,821 | 49, 45 |
-| dc_neg, tt_1v20_27c | 15.0 | 322 | 3,119 | 49 |
-| dc_neg, ss_1v08_m40c | stopped by the 30-minute limit |  |  |  |
-| dc_neg, ff_1v32_125c | 5.1 | 333 | 3,162 | 51 |
-| dc_neg, tt_1v20_27c, samples 1 and 2 | 15.9 and 3.1 | 322, 335 | 3,341, 2,819 | 52, 46 |
+The table below gives the cost of each run of the CI run. CI starts the ten runs at once with half as many jobs
+again as cores, so each ran on about two thirds of a core; the CPU figures count its own time only.
 
-These figures count the whole run, wake and the retries of the stop included. Steady cycles after the third cost
-about 1,500 iterations (design notes, section 5.11), so a run of 122 cycles would take about 80 to 105 CPU-min.
-Before the power control was wired, the same runs stopped at the same instants in CI as in R6 (dc_pos at tt after
-4.6 cycles, dc_neg after 11.1), so the stops are repeatable; they move with any change of the netlist.
+| Run (CI) | cycles after wake | accepted points a cycle | rejected points a cycle | Newton iterations a cycle | CPU-s a cycle | CPU-min |
+|---|---|---|---|---|---|---|
+| dc_pos, tt_1v20_27c | 121 | 299 | 49 | 1,538 | 25.2 | 51.7 |
+| dc_pos, ss_1v08_m40c | 121 | 285 | 34 | 1,433 | 23.3 | 47.8 |
+| dc_pos, ff_1v32_125c | 121 | 295 | 44 | 1,496 | 24.4 | 50.0 |
+| dc_pos, tt_1v20_27c, sample 1 | 121 | 296 | 43 | 1,499 | 24.5 | 50.3 |
+| dc_pos, tt_1v20_27c, sample 2 | 121 | 299 | 45 | 1,517 | 24.8 | 50.9 |
+| dc_neg, tt_1v20_27c | 121 | 299 | 49 | 1,537 | 25.1 | 51.5 |
+| dc_neg, ss_1v08_m40c | 121 | 286 | 34 | 1,427 | 23.2 | 47.6 |
+| dc_neg, ff_1v32_125c | 121 | 297 | 44 | 1,504 | 24.6 | 50.4 |
+| dc_neg, tt_1v20_27c, sample 1 | 121 | 294 | 41 | 1,463 | 24.0 | 49.3 |
+| dc_neg, tt_1v20_27c, sample 2 | 121 | 297 | 44 | 1,502 | 24.4 | 50.1 |
 
-The budget is 30 CPU-min a run, about 250 points and 750 Newton iterations a cycle with 1,800 MOS; the runs cost
-three times that and more. A device evaluation of the kit's PSP model costs about 13 us a MOS and iteration here,
-against 3 us for an rppd. The dc benches are stopped by signoff after 30 minutes in CI, so that the ten runs (two
-rounds on eight cores) and every other bench fit CI's time, and their rows stay pending. The whole CI run took
-40.2 minutes on eight cores (the modulator's benches 30 minutes, the VCO core's 9.5), with SIGNOFF OPEN for both
-configurations.
+These figures count the whole run, wake included. Every run finished its cycles, at 47.6 to 51.7 CPU-min against
+the budget of 30 CPU-min a run; a Newton iteration costs about 17 ms on the 1,249 MOS of the run, and a cycle
+needs about 1,430 to 1,540 of them. Before the VCO core's swing reference was taken, runs with the same settings
+stopped with 'timestep too small' after 55 to 108 cycles, 4 to 8 ns after a CLK rise (design notes 5.17, run R10),
+so such a stop can return with any change of the netlist.
+
+The whole CI run took @CI_MIN@ minutes on eight cores, with @CI_VERDICT@.
 
 The runs named in this README are these.
 
 | Run | Command | What it covers |
 |---|---|---|
 | CI | `bash .ci/run` with CI=true and an empty HOME, in a fresh clone beside a copy of the shared folder, on this machine, 2026-12-21 | every row at its corners and samples |
-| R3 | `signoff sim signoff/meadow_tally.toml vco` and `wake` at ff_1v32_125c, during the VCO redesign, 2026-12-21 | VCO figures at ff before the run stopped |
 | R4 | `signoff sim signoff/meadow_tally.toml flash` (ten seeds at tt) and `power_ctl` at the three corners, and a deck of the seven comparators alone at ss for the decision time, during the comparator and power-control work, 2026-12-21 | comparator offset and decision, power control alone |
 | R5 | `signoff sim signoff/meadow_tally.toml ota`, `ota_offset`, `startup` and `integrator_wake` at the three corners with the final OTA and bias cells, 2026-12-21 | OTA and bias rows |
-| R6 | `signoff sim signoff/meadow_tally.toml BENCH --corner CORNER`, 2026-12-21: frontend, vco and wake at the corners given, with the blocks as committed, and idle at ff and dc_pos, dc_neg at tt before the power control was wired | front-end, VCO and wake figures |
-| R7 | whole-modulator decks of 12 cycles written by scripts/dc_bench.py with the combs of the bench, on a netlist with the trimmed DAC units of design notes 5.7 (since reverted) and the VCO and comparator cells of an hour before the final ones, 2026-12-21 | cost and Newton failures per corner |
-| R8 | `signoff sim signoff/meadow_tally.toml idle` at ff_1v32_125c and `dc_pos`, `dc_neg` at tt_1v20_27c with the power control wired, 2026-12-21 | power-down current and wake of the whole modulator |
+| R9 | `signoff sim signoff/meadow_tally.toml vco` and `wake` at the three corners with the VCO core as committed, and scratch decks of the core at its operating point for the input capacitance and the PD current, on a machine running about eight simulations, 2026-12-21 | VCO and wake figures |
+| R10 | `signoff sim signoff/meadow_tally.toml dc_pos dc_neg` at tt, and dc_pos at ss and ff, from a copy of the tree with the logic and sampler event driven and the previous VCO core, on a machine running about eight simulations, 2026-12-21 | first runs through the averaging window, Newton stops |
+| R11 | `signoff sim signoff/meadow_tally.toml startup` at the three corners with the comb on the fast ramp, after CI, 2026-12-21 | bias_startup row |
