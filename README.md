@@ -179,7 +179,11 @@ needs about 1,430 to 1,540 of them. Before the VCO core's swing reference was ta
 stopped with 'timestep too small' after 55 to 108 cycles, 4 to 8 ns after a CLK rise (design notes 5.17, run R10),
 so such a stop can return with any change of the netlist.
 
-The whole CI run took @CI_MIN@ minutes on eight cores, with @CI_VERDICT@.
+The whole CI run took 88.5 minutes on eight cores (625 CPU-min; the modulator's benches 75 minutes, the VCO
+core's 13). It ended with SIGNOFF OPEN for the VCO core and SIGNOFF FAIL for the modulator, whose one failure
+outside signoff/pending was bias_startup at ss_1v08_m40c: the start-up bench stopped with 'timestep too small'
+with the new V-to-I as its load. The bench's fast ramp now carries a corner every 0.5 us (design notes 5.19), and
+R11 ran it at the three corners after CI; CI has not run it since.
 
 The runs named in this README are these.
 
