@@ -462,7 +462,7 @@ diagnosis only, and no figure of a row comes from it. Cycle counts start at the 
    estimate of the analog circuit shrank sevenfold. With an idle adc_bridge and d_inverter added to the netlist
    of the time, a run of 7.2 cycles from PD high at tt took 3,422 accepted and 775 rejected points against
    2,289 and 226 without them. Fix: the DC runs set xtrtol, the variable that ngspice reads in place of the
-   reduction.
+   reduction; with xtrtol=7 the run with the idle instances took 2,288 and 223.
 
 5.13 Logic and sampler event driven
    Cause: the DWA, the dither counter and the sampler held 1,094 of the 2,362 MOS, and the sampler's flops were
