@@ -91,8 +91,9 @@ designed, unless an entry names the CI run of the README (section 5).
    PD at ff (0.75 uA before) and 326 MOS. Cause for not taking it: the decision at 12.5 mV overdrive then takes
    4.7 / 7.3 / 3.9 ns, so THERM settles 1 to 4 ns after PHI2 rises and DAC1 switches late in the transfer phase
    while DAC2 does not. Kickback at ff also stays near 5 mV, because the reset kick grows with VCM - Vt and the
-   S/R cancellation only with VDD. The next attempt keeps the cancellation and the PD header with a latch fast
-   enough to settle THERM before PHI2.
+   S/R cancellation only with VDD. Without the 40 fF on OM and OP the decision still took 4.2 / 6.3 ns at tt /
+   ss (flash bench), so the narrow tail sets it. The next attempt keeps the cancellation and the PD header with
+   a tail and latch fast enough to settle THERM before PHI2.
 
 2 Integrator
 ============
