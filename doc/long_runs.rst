@@ -30,7 +30,11 @@ integrator. They are too long for CI and are started by make. Both use the deck 
    * - ``make pd-exit``
      - The integrator outputs preset to +0.3 V differential while PD is high, then +half scale for 120 cycles
        after PD falls; error_pct over cycles 21 to 120.
-     - Not run yet, for the same reason.
+     - Run once after CI (``signoff sim signoff/meadow_tally.toml pd_exit --corner tt_1v20_27c``, schematic,
+       2026-12-21): 121 cycles, error_pct +0.125 % (mean +4.02 LSB for +4.00), power 0.588 mW, 299 points and
+       1,540 Newton iterations a cycle, 46.9 CPU-min. Every figure equals that of dc_pos at tt in CI, because ISO
+       holds Ci shorted while PD is high, so the preset is gone before the first cycle; the run shows the release
+       from PD, not the recovery from a charged integrator.
 
 2 Block runs
 ============

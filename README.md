@@ -195,3 +195,4 @@ The runs named in this README are these.
 | R9 | `signoff sim signoff/meadow_tally.toml vco` and `wake` at the three corners with the VCO core as committed, and scratch decks of the core at its operating point for the input capacitance and the PD current, on a machine running about eight simulations, 2026-12-21 | VCO and wake figures |
 | R10 | `signoff sim signoff/meadow_tally.toml dc_pos dc_neg` at tt, and dc_pos at ss and ff, from a copy of the tree with the logic and sampler event driven and the previous VCO core, on a machine running about eight simulations, 2026-12-21 | first runs through the averaging window, Newton stops |
 | R11 | `signoff sim signoff/meadow_tally.toml startup` at the three corners with the comb on the fast ramp, after CI, 2026-12-21 | bias_startup row |
+| R12 | `signoff sim signoff/meadow_tally.toml pd_exit --corner tt_1v20_27c` (make pd-exit) after CI, 2026-12-21 | PD exit on transistors, doc/long_runs.rst |
