@@ -304,6 +304,13 @@ designed, unless an entry names the CI run of the README (section 5).
    bench at ff on an earlier netlist, wake bench at tt). Fix, partial: trtol=2 in the wake bench, at about 30 %
    more CPU. The vco bench runs at all three corners without it, which moves the stop rather than curing it.
 
+3.26 Bias starts without its start-up device
+   Seen when the planted fault removed MN4: both supply ramps of the startup bench still brought the reference to
+   11.07 uA at tt and at ss, because the subthreshold current that flows while VDD rises keeps the cell off its
+   zero-current state. After a release from PD, where PC is held at VDD, the cell stayed at 0.75 nA at tt and
+   woke in 1.108 us at ff (0.968 us with MN4). The start-up device therefore serves the release from PD, which
+   the wake row catches. The bias_startup row cannot catch this fault, and it stays listed as a miss.
+
 4 Clock, logic and top level
 ============================
 

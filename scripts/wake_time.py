@@ -65,6 +65,11 @@ def ring_frequency(time, phases, start):
     return stamps[per_period:], 1.0 / (stamps[per_period:] - stamps[:-per_period])
 
 
+def dead(reason, length_s, final_current):
+    print(f"wake_time: {reason}; wake_us is the run's length after release, a lower bound", file=sys.stderr)
+    return {"wake_us": 1e6 * length_s, "iref_final_ua": 1e6 * final_current}
+
+
 def wake(data):
     time, pd, current, phases = data[:, 0], data[:, 1], np.abs(data[:, 2]), data[:, 3:]
     release = release_time(time, pd)
@@ -73,12 +78,17 @@ def wake(data):
     if final_start <= release:
         raise WakeError("the run ends too soon after PD falls")
 
+    # A bias or ring that never starts has not woken within the run, so the run's length after release is printed
+    # as a lower bound of the wake-up time.
     final_current = np.mean(current[time >= final_start])
     if final_current < MIN_CURRENT_A:
-        raise WakeError(f"final reference current {final_current:.3g} A is under 1 uA")
+        return dead(f"final reference current {final_current:.3g} A is under 1 uA", end - release, final_current)
     current_settled = settled_after(time, current, final_current, release)
 
-    stamps, frequency = ring_frequency(time, phases, release)
+    try:
+        stamps, frequency = ring_frequency(time, phases, release)
+    except WakeError as error:
+        return dead(str(error), end - release, final_current)
     final_mask = stamps >= final_start
     if np.count_nonzero(final_mask) == 0:
         raise WakeError("no whole VCO period in the final window")

@@ -53,10 +53,11 @@ def test_frequency_sets_wake(tmp_path, monkeypatch, capsys):
     assert figures["wake_us"] == pytest.approx(0.7 + 0.2, abs=0.01)
 
 
-def test_dead_bias_fails(tmp_path, monkeypatch, capsys):
+def test_dead_bias_reads_run_length(tmp_path, monkeypatch, capsys):
     code, figures = run(tmp_path, monkeypatch, capsys, trace(current_a=0.5e-6))
-    assert code == 1
-    assert figures == {}
+    assert code == 0
+    assert figures["wake_us"] == pytest.approx((STOP_S - RELEASE_S) * 1e6, abs=0.001)
+    assert figures["iref_final_ua"] == pytest.approx(0.5, rel=1e-2)
 
 
 @pytest.mark.parametrize("freq_hz", [1.8e6, 8.2e6])
@@ -73,10 +74,10 @@ def test_count_in_range_passes(tmp_path, monkeypatch, capsys, freq_hz):
     assert figures["count_final"] == pytest.approx(16 * freq_hz * 50e-9, rel=1e-3)
 
 
-def test_stopped_ring_fails(tmp_path, monkeypatch, capsys):
+def test_stopped_ring_reads_run_length(tmp_path, monkeypatch, capsys):
     code, figures = run(tmp_path, monkeypatch, capsys, trace(start_s=5e-6))
-    assert code == 1
-    assert figures == {}
+    assert code == 0
+    assert figures["wake_us"] == pytest.approx((STOP_S - RELEASE_S) * 1e6, abs=0.001)
 
 
 def test_pd_never_released_fails(tmp_path, monkeypatch, capsys):
