@@ -13,8 +13,9 @@ C {ipin.sym} -400 160 0 0 {name=p5 lab=CLK}
 C {ipin.sym} -400 200 0 0 {name=p6 lab=PD}
 C {opin.sym} -400 240 0 0 {name=p7 lab=Q}
 C {iopin.sym} -400 280 0 0 {name=p8 lab=VDD}
-C {iopin.sym} -400 320 0 0 {name=p9 lab=VSS}
-T {Q rises when INP - INN > RP - RN. OM falls on that decision.} -400 -200 0 0 0 0.15 0.15 {}
+C {iopin.sym} -400 320 0 0 {name=p9 lab=VDDL}
+C {iopin.sym} -400 360 0 0 {name=p10 lab=VSS}
+T {Q rises when INP - INN > RP - RN. OM falls on that decision. VDDL is switched off under PD.} -400 -200 0 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=M0 l=0.13u w=12u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 -30 0 0 {name=l1 lab=TAIL}
 C {lab_pin.sym} -20 0 0 0 {name=l2 lab=CLK}
@@ -90,7 +91,7 @@ C {lab_pin.sym} 920 570 0 0 {name=l49 lab=VDD}
 C {lab_pin.sym} 880 600 0 0 {name=l50 lab=CLK}
 C {lab_pin.sym} 920 630 0 0 {name=l51 lab=XN}
 C {lab_pin.sym} 920 600 0 0 {name=l52 lab=VDD}
-T {OM and OP drive equal inverters. A latch gate straight on them loads them by its held state, 8 mV of hysteresis.} 0 700 0 0 0 0.15 0.15 {}
+T {OM and OP drive equal inverters. A latch gate straight on them loads them by its held state, 8 mV of hysteresis. The inverters stay on VDD: on VDDL their crowbar current while OM and OP fall together drooped the rail and slowed the decision by 11 ps at ss.} 0 700 0 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 900 0 0 {name=M21 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 870 0 0 {name=l53 lab=VDD}
 C {lab_pin.sym} -20 900 0 0 {name=l54 lab=OM}
@@ -112,7 +113,7 @@ C {lab_pin.sym} 920 870 0 0 {name=l65 lab=R}
 C {lab_pin.sym} 880 900 0 0 {name=l66 lab=OP}
 C {lab_pin.sym} 920 930 0 0 {name=l67 lab=VSS}
 C {lab_pin.sym} 920 900 0 0 {name=l68 lab=VSS}
-T {PD clears Q. Otherwise the operating point leaves the latch balanced at VDD/2, drawing 130 uA. M25 overpowers the pull-up of Q without a series PD device.} 0 1000 0 0 0 0.15 0.15 {}
+T {PD clears Q and holds it low while VDDL is off, so THERM stays defined under PD. Without it the operating point leaves the latch balanced at VDD/2, drawing 130 uA. M25 overpowers the pull-up of Q without a series PD device.} 0 1000 0 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 1200 0 0 {name=M13 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 1170 0 0 {name=l69 lab=Q}
 C {lab_pin.sym} -20 1200 0 0 {name=l70 lab=R}
@@ -130,15 +131,15 @@ C {lab_pin.sym} 580 1200 0 0 {name=l78 lab=PD}
 C {lab_pin.sym} 620 1230 0 0 {name=l79 lab=VSS}
 C {lab_pin.sym} 620 1200 0 0 {name=l80 lab=VSS}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1200 1200 0 0 {name=M15 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1220 1170 0 0 {name=l85 lab=VDD}
+C {lab_pin.sym} 1220 1170 0 0 {name=l85 lab=VDDL}
 C {lab_pin.sym} 1180 1200 0 0 {name=l86 lab=R}
 C {lab_pin.sym} 1220 1230 0 0 {name=l87 lab=NQ}
-C {lab_pin.sym} 1220 1200 0 0 {name=l88 lab=VDD}
+C {lab_pin.sym} 1220 1200 0 0 {name=l88 lab=VDDL}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1500 1200 0 0 {name=M16 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1520 1170 0 0 {name=l89 lab=NQ}
 C {lab_pin.sym} 1480 1200 0 0 {name=l90 lab=QB}
 C {lab_pin.sym} 1520 1230 0 0 {name=l91 lab=Q}
-C {lab_pin.sym} 1520 1200 0 0 {name=l92 lab=VDD}
+C {lab_pin.sym} 1520 1200 0 0 {name=l92 lab=VDDL}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1800 1200 0 0 {name=M17 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1820 1170 0 0 {name=l93 lab=QB}
 C {lab_pin.sym} 1780 1200 0 0 {name=l94 lab=S}
@@ -150,15 +151,15 @@ C {lab_pin.sym} 2080 1200 0 0 {name=l98 lab=Q}
 C {lab_pin.sym} 2120 1230 0 0 {name=l99 lab=VSS}
 C {lab_pin.sym} 2120 1200 0 0 {name=l100 lab=VSS}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 1500 0 0 {name=M19 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 20 1470 0 0 {name=l101 lab=VDD}
+C {lab_pin.sym} 20 1470 0 0 {name=l101 lab=VDDL}
 C {lab_pin.sym} -20 1500 0 0 {name=l102 lab=S}
 C {lab_pin.sym} 20 1530 0 0 {name=l103 lab=NQB}
-C {lab_pin.sym} 20 1500 0 0 {name=l104 lab=VDD}
+C {lab_pin.sym} 20 1500 0 0 {name=l104 lab=VDDL}
 C {sg13g2_pr/sg13_lv_pmos.sym} 300 1500 0 0 {name=M20 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 320 1470 0 0 {name=l105 lab=NQB}
 C {lab_pin.sym} 280 1500 0 0 {name=l106 lab=Q}
 C {lab_pin.sym} 320 1530 0 0 {name=l107 lab=QB}
-C {lab_pin.sym} 320 1500 0 0 {name=l108 lab=VDD}
+C {lab_pin.sym} 320 1500 0 0 {name=l108 lab=VDDL}
 T {Each gate sits behind 20 kOhm with 160 fF, so the tail kick stays local and moves both pairs alike} 0 1300 0 0 0 0.15 0.15 {}
 C {sg13g2_pr/rppd.sym} 0 1800 0 0 {name=RINP w=0.5e-6 l=38.6e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 0 1770 0 0 {name=l109 lab=INP}

@@ -74,12 +74,12 @@ C {iopin.sym} -400 2600 0 0 {name=p66 lab=T63}
 C {iopin.sym} -400 2640 0 0 {name=p67 lab=VDD}
 C {iopin.sym} -400 2680 0 0 {name=p68 lab=VSS}
 T {T64 is VREFP. PD opens the VREFN end, where an NMOS has 0.74 V of drive at 1.08 V.} 0 -150 0 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 0 0 0 {name=MI1 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 0 0 0 {name=MI1 l=0.5u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 -30 0 0 {name=l1 lab=VDD}
 C {lab_pin.sym} -20 0 0 0 {name=l2 lab=PD}
 C {lab_pin.sym} 20 30 0 0 {name=l3 lab=PDB}
 C {lab_pin.sym} 20 0 0 0 {name=l4 lab=VDD}
-T {PD complement} 40 40 0 0 0 0.15 0.15 {}
+T {PD complement. L = 0.5 um leaks a tenth of a short PMOS while PD is high.} 40 40 0 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 300 0 0 0 {name=MI2 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 320 -30 0 0 {name=l5 lab=PDB}
 C {lab_pin.sym} 280 0 0 0 {name=l6 lab=PD}

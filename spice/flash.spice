@@ -5,18 +5,28 @@
 .subckt flash INP INN VREFP VREFN CLKC DITH0 DITH1 PD THERM0 THERM1 THERM2 THERM3 THERM4 THERM5
 + THERM6 VDD VSS
 
+* ---------------------------------------------------------------- switched rail
+* VDDL feeds the dither decoder and the comparators' SR latches, and is off
+* under PD. The StrongARM stages and their output inverters stay on VDD,
+* because their reset, regeneration and crowbar currents would droop a
+* switched rail at the decision.
+* header: L of 0.3 um for low off-current, width for no loss of decision time
+XMHL   VDDL  PD   VDD  VDD  sg13_lv_pmos w=16u l=0.3u ng=1 m=1
+* 8.1 pF: about 20 mV of droop when all seven latches flip at once
+XCHL   VDDL  VSS            cap_cmim w=30u l=30u m=6
+
 * ---------------------------------------------------------------- dither decode
 * One-hot S0..S3 for DITH = 0..3, shared by every tap mux.
-xdi0   D0B  DITH0       VDD VSS  sg13g2_inv_1
-xdi1   D1B  DITH1       VDD VSS  sg13g2_inv_1
-xds0   S0   DITH0 DITH1 VDD VSS  sg13g2_nor2_1
-xds1   S1   D0B   DITH1 VDD VSS  sg13g2_nor2_1
-xds2   S2   DITH0 D1B   VDD VSS  sg13g2_nor2_1
-xds3   S3   D0B   D1B   VDD VSS  sg13g2_nor2_1
-xdb0   SB0  S0          VDD VSS  sg13g2_inv_1
-xdb1   SB1  S1          VDD VSS  sg13g2_inv_1
-xdb2   SB2  S2          VDD VSS  sg13g2_inv_1
-xdb3   SB3  S3          VDD VSS  sg13g2_inv_1
+xdi0   D0B  DITH0       VDDL VSS  sg13g2_inv_1
+xdi1   D1B  DITH1       VDDL VSS  sg13g2_inv_1
+xds0   S0   DITH0 DITH1 VDDL VSS  sg13g2_nor2_1
+xds1   S1   D0B   DITH1 VDDL VSS  sg13g2_nor2_1
+xds2   S2   DITH0 D1B   VDDL VSS  sg13g2_nor2_1
+xds3   S3   D0B   D1B   VDDL VSS  sg13g2_nor2_1
+xdb0   SB0  S0          VDDL VSS  sg13g2_inv_1
+xdb1   SB1  S1          VDDL VSS  sg13g2_inv_1
+xdb2   SB2  S2          VDDL VSS  sg13g2_inv_1
+xdb3   SB3  S3          VDDL VSS  sg13g2_inv_1
 
 * ---------------------------------------------------------------- ladder
 * 64 segments of 6.25 mV, T32 at the middle.
@@ -49,12 +59,12 @@ xmp6  T53  T57  T55  T59   RP6  S0 S1 S2 S3 SB0 SB1 SB2 SB3  VDD VSS  fl_tapmux
 xmn6  T11  T7   T9   T5    RN6  S0 S1 S2 S3 SB0 SB1 SB2 SB3  VDD VSS  fl_tapmux
 
 * ---------------------------------------------------------------- comparators
-xcmp0  INP INN RP0 RN0  CLKC PD THERM0  VDD VSS  fl_comparator
-xcmp1  INP INN RP1 RN1  CLKC PD THERM1  VDD VSS  fl_comparator
-xcmp2  INP INN RP2 RN2  CLKC PD THERM2  VDD VSS  fl_comparator
-xcmp3  INP INN RP3 RN3  CLKC PD THERM3  VDD VSS  fl_comparator
-xcmp4  INP INN RP4 RN4  CLKC PD THERM4  VDD VSS  fl_comparator
-xcmp5  INP INN RP5 RN5  CLKC PD THERM5  VDD VSS  fl_comparator
-xcmp6  INP INN RP6 RN6  CLKC PD THERM6  VDD VSS  fl_comparator
+xcmp0  INP INN RP0 RN0  CLKC PD THERM0  VDD VDDL VSS  fl_comparator
+xcmp1  INP INN RP1 RN1  CLKC PD THERM1  VDD VDDL VSS  fl_comparator
+xcmp2  INP INN RP2 RN2  CLKC PD THERM2  VDD VDDL VSS  fl_comparator
+xcmp3  INP INN RP3 RN3  CLKC PD THERM3  VDD VDDL VSS  fl_comparator
+xcmp4  INP INN RP4 RN4  CLKC PD THERM4  VDD VDDL VSS  fl_comparator
+xcmp5  INP INN RP5 RN5  CLKC PD THERM5  VDD VDDL VSS  fl_comparator
+xcmp6  INP INN RP6 RN6  CLKC PD THERM6  VDD VDDL VSS  fl_comparator
 
 .ends flash
