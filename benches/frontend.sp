@@ -89,9 +89,10 @@ vcode7 code7_s  0  pwl(0 0)
 xrcode7 code7_s  code7  0  rppd  w=0.5e-6 l=1.674e-6 m=1 b=0
 
 * ---------------------------------------------------------------- device
+* The clock generator and the DAC drivers' switched rail run on VDD here.
 xclk  clk pd phi1 phi1e phi2 phi2e clkc clks vdd 0  clkgen
 xfe   inp inn vrefp vrefn vcmi phi1 phi1e phi2 phi2e sel0 sel1 sel2 sel3 sel4 sel5 sel6
-+     code0 code1 code2 code3 code4 code5 code6 code7 sump sumn pd vdd 0  frontend
++     code0 code1 code2 code3 code4 code5 code6 code7 sump sumn pd vdd vdd 0  frontend
 xint  sump sumn outp outn vcm vcmi phi1 phi2 cirst nb pb pd vdd 0  integrator
 
 * ---------------------------------------------------------------- VCO input load

@@ -20,7 +20,9 @@ C {iopin.sym} -400 440 0 0 {name=p12 lab=VREFP}
 C {iopin.sym} -400 480 0 0 {name=p13 lab=VREFN}
 C {iopin.sym} -400 520 0 0 {name=p14 lab=VDD}
 C {iopin.sym} -400 560 0 0 {name=p15 lab=VSS}
+C {iopin.sym} -400 600 0 0 {name=p16 lab=VDDS}
 T {P half: GPP = !(PH S + U), GNP = !((PHB + S) DB). N half: GNN = !(GPP Y), GPN = !(GNP Z)} -400 -200 0 0 0 0.15 0.15 {}
+T {The pull-ups of GNP and GNN sit on VDDS, which is off under PD. Their pull-downs then hold both low, so the NMOS switches stay open.} -400 -160 0 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=MA1 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 -30 0 0 {name=l1 lab=GPP}
 C {lab_pin.sym} -20 0 0 0 {name=l2 lab=PH}
@@ -69,12 +71,12 @@ C {lab_pin.sym} 580 300 0 0 {name=l34 lab=S}
 C {lab_pin.sym} 620 330 0 0 {name=l35 lab=VSS}
 C {lab_pin.sym} 620 300 0 0 {name=l36 lab=VSS}
 C {sg13g2_pr/sg13_lv_pmos.sym} 900 300 0 0 {name=MB4 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 920 270 0 0 {name=l37 lab=VDD}
+C {lab_pin.sym} 920 270 0 0 {name=l37 lab=VDDS}
 C {lab_pin.sym} 880 300 0 0 {name=l38 lab=DB}
 C {lab_pin.sym} 920 330 0 0 {name=l39 lab=GNP}
 C {lab_pin.sym} 920 300 0 0 {name=l40 lab=VDD}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1200 300 0 0 {name=MB5 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1220 270 0 0 {name=l41 lab=VDD}
+C {lab_pin.sym} 1220 270 0 0 {name=l41 lab=VDDS}
 C {lab_pin.sym} 1180 300 0 0 {name=l42 lab=PHB}
 C {lab_pin.sym} 1220 330 0 0 {name=l43 lab=PB}
 C {lab_pin.sym} 1220 300 0 0 {name=l44 lab=VDD}
@@ -95,12 +97,12 @@ C {lab_pin.sym} 280 600 0 0 {name=l54 lab=Y}
 C {lab_pin.sym} 320 630 0 0 {name=l55 lab=VSS}
 C {lab_pin.sym} 320 600 0 0 {name=l56 lab=VSS}
 C {sg13g2_pr/sg13_lv_pmos.sym} 600 600 0 0 {name=MC3 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 620 570 0 0 {name=l57 lab=VDD}
+C {lab_pin.sym} 620 570 0 0 {name=l57 lab=VDDS}
 C {lab_pin.sym} 580 600 0 0 {name=l58 lab=GPP}
 C {lab_pin.sym} 620 630 0 0 {name=l59 lab=GNN}
 C {lab_pin.sym} 620 600 0 0 {name=l60 lab=VDD}
 C {sg13g2_pr/sg13_lv_pmos.sym} 900 600 0 0 {name=MC4 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 920 570 0 0 {name=l61 lab=VDD}
+C {lab_pin.sym} 920 570 0 0 {name=l61 lab=VDDS}
 C {lab_pin.sym} 880 600 0 0 {name=l62 lab=Y}
 C {lab_pin.sym} 920 630 0 0 {name=l63 lab=GNN}
 C {lab_pin.sym} 920 600 0 0 {name=l64 lab=VDD}

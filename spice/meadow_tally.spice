@@ -33,7 +33,7 @@ xbias      PD NB PB VCMI VDD VSS bias
 xfront     INP INN VREFP VREFN VCMI PHI1 PHI1E PHI2 PHI2E
 +          SEL0 SEL1 SEL2 SEL3 SEL4 SEL5 SEL6
 +          CODE0 CODE1 CODE2 CODE3 CODE4 CODE5 CODE6 CODE7
-+          SUMP SUMN PD VDD VSS frontend
++          SUMP SUMN PD VDD VDDS VSS frontend
 xflash     INP INN VREFP VREFN CLKC DITH0 DITH1 PD
 +          THERM0 THERM1 THERM2 THERM3 THERM4 THERM5 THERM6 VDD VSS flash
 
