@@ -212,9 +212,11 @@ what covers each now, and plainly where that is not built yet.
        always-on power control (header, power-good, clock gate, release flops, isolation clamps) is built and
        wired into the top level with the clock generator, logic and sampler on the switched rail, which takes the
        modulator from 8.30 to 5.03 uA at ff. Every NMOS source of the VCO core now sits on a footer opened by PD
-       (0.15 uA at ff, 2.36 before); the flash still draws 0.75 uA.
-     - pd_current row on the idle bench (pending); power_ctl bench outside CI; review:pd_domain in
-       signoff/pending. The planted PD fault is not built yet.
+       (0.15 uA at ff, 2.36 before). The flash's SR latches and dither decoder sit on a rail of their own that
+       PD switches off (0.42 uA at ff, 0.74 before), and the pull-ups of the DAC switch gates on the switched
+       rail (front end 0.25 uA, 0.72 before): 1.62 uA at ff.
+     - pd_current row on the idle bench (met at ff), which prints each domain's and block's share; power_ctl
+       bench outside CI; review:pd_domain in signoff/pending. The planted PD fault is not built yet.
    * - 15
      - Comparator offset sigma about 10.7 mV, which uses the whole allowance between the residue and the VCO
        window.
@@ -279,7 +281,7 @@ The plan revised after the first cut was reviewed once more by hand calculation 
      - At the measured cost of a Newton iteration, the 30 CPU-min budget allows only 1,560 to 1,870 MOS and three
        iterations at 250 points a cycle.
      - serious
-     - 1,249 MOS in the whole-run netlist with the logic and sampler event driven (2,293 in the macro with its
+     - 1,250 MOS in the whole-run netlist with the logic and sampler event driven (2,294 in the macro with its
        logic as kit cells), about 290 points and 1,430 to 1,540 iterations a cycle, so a run costs 48 to 52 CPU-min
        against 30. CI runs the ten runs at once with more jobs than cores, and stops any at 90 minutes.
      - dc runs print their cost; make count; README section 5; budget rows in signoff/pending.

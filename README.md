@@ -34,7 +34,7 @@ in signoff/pending with their reasons.
 | dc_neg_typical, dc_neg (within +/-1 % of span) | -0.125 % | 0.000 % | -0.125 % | dc_neg | CI | met |
 | dc_pos_mismatch, dc_neg_mismatch (2 samples at tt) | dc_pos 0.000 and +0.125 %, dc_neg 0.000 and -0.125 % | | | dc_pos, dc_neg | CI | met |
 | power (at most 1.2 mW, tt) | 0.588 mW | | | dc_pos | CI | met |
-| pd_current (at most 2 uA, ff) | | | 2.42 uA | idle | CI | missed, pending |
+| pd_current (at most 2 uA, ff) | 0.013 uA | 0.0019 uA | 1.62 uA | idle | R13 | met (stretch of 0.5 uA missed) |
 | sampling_cap (at least 0.5 pF) | 1.000 pF | 1.097 pF | 0.900 pF | frontend | CI | met |
 | input_switch (at most 0.01 %) | 0.00040 % | 0.0072 % | 0.00084 % | frontend | CI | met |
 | ota_gain (at least 46 dB) | 56.4 dB | 57.8 dB | 52.4 dB | ota | CI | met |
@@ -69,11 +69,26 @@ Further figures of the same runs follow. They are printed by the benches but jud
 | VCO core and sampler power | 104 and 11 uW | 78 and 8 uW | 132 and 18 uW | vco | R9 |
 | VCO core under PD, CLKS and PHI1E running | 0.0008 uA | 0.00004 uA | 0.149 uA | wake | R9 |
 | Comparator offset sigma, comparators 0 and 6, ten seeds | 5.8 mV | | | flash | R4 |
-| Flash decision time at 12.5 mV overdrive | 0.57 ns | 1.04 ns | | flash | R4 |
+| Flash decision time at 12.5 mV overdrive | 0.573 ns | 1.028 ns | 0.420 ns | flash | R13 |
 | Power control alone: PD current from VDD, CLK running | 0.003 uA | 0.001 uA | 0.49 uA | power_ctl | R4 |
 | Power control alone: release after PD falls | 55.1 ns | 55.4 ns | 54.9 ns | power_ctl | R4 |
 
-Every row of the whole modulator is met at its corners and samples except pd_current. The VCO core with its
+The idle bench splits the PD current at ff_1v32_125c into the shares below (R13). Each share is the current that
+enters the block from VDD at the end of the run, summed over the device terminals on VDD; the rest is taken by
+difference.
+
+| Share of the PD current at ff_1v32_125c | Current |
+|---|---|
+| Switched rail VDDS behind the power-control header (clock generator, logic, sampler, DAC pull-ups) | 0.187 uA |
+| Always-on cells of the power control | 0.257 uA |
+| Flash (0.026 uA of it through the header of its latch rail VDDL) | 0.415 uA |
+| Front end | 0.247 uA |
+| Integrator, VCO core and bias, with gate and resistor currents | 0.379 uA |
+| THERM and CODE loads of the bench | 0.079 uA |
+| VCM, VREFP and VREFN pins | 0.058 uA |
+| Total (ipd_ua) | 1.622 uA |
+
+Every row of the whole modulator is met at its corners and samples, pd_current in R13 after CI. The VCO core with its
 switched-capacitor swing reference meets wake and the loop-gain window at every corner and draws almost nothing
 under PD, but misses vco_linearity at tt and ff and keeps an f0 spread of -21 to +20 % (design notes 3.21 and
 3.22). Section 5 gives the cost of the runs.
@@ -127,17 +142,18 @@ rtl/sampler.sv) in Icarus through ngspice's d_cosim, behind adc_bridge inputs at
 inverter on the switched rail at every output and on every VCO phase as its sampler load; the DC runs use this
 view (design notes 5.13).
 
-The blocks and their MOS counts (make count) are listed below. The macro holds 2,293 MOS with its logic as kit
-cells, and the netlist of the whole-modulator runs 1,249, against the 1,800 that the CPU budget of such a run
-allows. The clock generator, logic and sampler sit on the switched rail VDDS behind the power control's header;
-every other block is always on.
+The blocks and their MOS counts (make count) are listed below. The macro holds 2,294 MOS with its logic as kit
+cells, and the netlist of the whole-modulator runs 1,250, against the 1,800 that the CPU budget of such a run
+allows. The clock generator, logic and sampler sit on the switched rail VDDS behind the power control's header,
+and so do the pull-ups of the DAC switch gates that must be low under PD. The flash's SR latches and dither
+decoder sit on its own rail VDDL, which PD switches off. Every other block is always on.
 
 | Block | Files | MOS | Contents |
 |---|---|---|---|
 | Clock | spice/clkgen.spice | 114 | on the switched rail; sg13g2_lgcp_1 gate enabled by ISO low, one delay line of about 3.8 ns (three delay cells, then an rppd-cap_cmim RC) whose taps give both non-overlap gaps, PHI1E/PHI1, PHI2E/PHI2, CLKC, and CLKS, which is low only between the CLK fall and the RC tap |
 | Bias | cells/bias.sch | 28 | current set by one NMOS threshold across an rppd (10.1 to 11.1 uA over the corners), a start-up latch that draws nothing once the core runs, PD switches and footers, 10 uA mirror gates NB and PB, VCMI of about 0.30 V from a follower with a cap_cmim reservoir |
 | Front end | spice/frontend.spice, cells/fe_*.sch | 354 | one bootstrap circuit a side driving the 8 input switches, 8 Cs units and 8 DAC2 units a side (3 cap_cmim cells each), their drivers trimmed to each unit's tie-offs (fe_dac1_unit, fe_dac2_unit, and the general fe_dac_unit for unit 7), top-plate switches to VCMI and the summing nodes |
-| Flash | spice/flash.spice, cells/fl_*.sch | 332 | 7 StrongARM comparators (12u/0.3u input pairs, 8u/0.3u latch, stacked tail) with NOR latches, 64-segment rppd ladder opened by PD, two 4:1 tap muxes a comparator moving both references by half the dither |
+| Flash | spice/flash.spice, cells/fl_*.sch | 333 | 7 StrongARM comparators (12u/0.3u input pairs, 8u/0.3u latch, stacked tail) with NOR latches, 64-segment rppd ladder opened by PD, two 4:1 tap muxes a comparator moving both references by half the dither, SR latches and dither decoder on VDDL behind a 16u/0.3u header opened by PD, Q held low under PD |
 | Integrator | spice/integrator.spice, cells/ota.sch, cells/cmfb.sch, cells/int_ci.sch | 59 | folded-cascode OTA with PMOS input pair and short PD footers, switched-capacitor CMFB, Ci of 135 cells a side, reset switches |
 | VCO core | spice/vco_core.spice, cells/vco_*.sch | 201 | I0 = (VREFP - VREFN)/80 kOhm, V-to-I of two constant-current followers with rppd degeneration between their sources, 8 differential stages whose swing a switched-capacitor reference on PHI1 and PHI2 sets to I0/(fs (CA + CB)), low clamps raised with the ring current through RS, restorer pair and phase driver slaved to the ring current, every NMOS source on a footer opened by PD |
 | Logic | rtl/dither.sv, rtl/dwa.sv, rtl/mod_logic.sv; build/logic/mod_logic.spice | 596 as kit cells | DWA pointer p = (p + k) mod 7 advanced at the fall of PHI2, rotator, 2-bit dither counter advanced at its rise; on the switched rail |
@@ -196,3 +212,4 @@ The runs named in this README are these.
 | R10 | `signoff sim signoff/meadow_tally.toml dc_pos dc_neg` at tt, and dc_pos at ss and ff, from a copy of the tree with the logic and sampler event driven and the previous VCO core, on a machine running about eight simulations, 2026-12-21 | first runs through the averaging window, Newton stops |
 | R11 | `signoff sim signoff/meadow_tally.toml startup` at the three corners with the comb on the fast ramp, after CI, 2026-12-21 | bias_startup row |
 | R12 | `signoff sim signoff/meadow_tally.toml pd_exit --corner tt_1v20_27c` (make pd-exit) after CI, 2026-12-21 | PD exit on transistors, doc/long_runs.rst |
+| R13 | `signoff sim signoff/meadow_tally.toml idle` at the three corners, `flash` at the three corners before and after the power-down changes, `frontend` at the three corners after them (and at tt before), `wake` at tt, and a scratch deck from scripts/dc_bench.py of 14 cycles at tt, after CI, 2026-12-21 | pd_current and its shares, flash decision, front-end rows |
