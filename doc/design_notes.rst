@@ -71,15 +71,15 @@ designed, unless an entry names the CI run of the README (section 5).
    2.9 mV in the same bench).
 
 1.13 Comparator current under PD
-   Cause: a single tail leaks through the input pairs and the X-node resets while CLK is low. A 12u tail would
-   leak about 150 nA a comparator at ff_1v32_125c, and the dither decoder draws 90 nA. Two tail devices in
-   series (35 nA a comparator), the PD series device of the SR latch removed and its QB side at half width left
-   the flash at 0.74 uA at ff, of which the SR latches took 0.24 uA and the decoder 0.09 uA. Fix: the SR latches
-   and the dither decoder sit on VDDL, whose 16u/0.3u PMOS header in the flash level is off under PD, with 8.1 pF
-   of decap. M25 holds Q low from PD itself, so THERM stays defined while VDDL is off. The ladder's PD inverter
-   has L = 0.5 um (1.4 nA against 15 nA). The flash then draws 0.42 uA at ff (idle bench). The StrongARM stages
-   and their output inverters stay on VDD (1.16), and their stacked tails (0.25 uA) and inverters (0.12 uA) are
-   most of what is left.
+   Cause: a single tail leaks through the input pairs and the X-node resets while CLK is low. A 12u tail would leak
+   about 150 nA a comparator at ff_1v32_125c, and the dither decoder draws 90 nA. Two tail devices in series (35 nA
+   a comparator), the PD series device of the SR latch removed and its QB side at half width left the flash at 0.74
+   uA at ff, of which the SR latches took 0.24 uA and the decoder 0.09 uA. Fix: the SR latches and the dither
+   decoder sit on VDDL, whose 16u/0.3u PMOS header in the flash level is off under PD, with 8.1 pF of decap. M25
+   holds Q low from PD itself, so THERM stays defined while VDDL is off. The ladder's PD inverter has L = 0.5 um
+   (1.4 nA against 15 nA). The flash then draws 0.42 uA at ff (idle bench). The StrongARM stages and their output
+   inverters stay on VDD (1.16), and their stacked tails (0.25 uA) and inverters (0.12 uA) are most of what is
+   left.
 
 1.14 Threshold window of the flash bench
    Cause: steps of 3 mV over +/-4.5 mV cannot hold thresholds under mismatch, and a window of +/-12 mV still
@@ -101,26 +101,26 @@ designed, unless an entry names the CI run of the README (section 5).
    a tail and latch fast enough to settle THERM before PHI2.
 
 1.16 Output inverters on the switched rail
-   Cause: with the inverters M21 to M24 on VDDL as well (8u header, 2.7 pF), their crowbar current while OM and
-   OP fall together drooped the rail by 12 mV at every decision, and the decision at 12.5 mV overdrive took
-   1.0407 ns at ss_1v08_m40c against 1.0293 ns (flash bench). Fix: the inverters stay on VDD. The flash bench then
-   reads 0.57262 / 1.0282 / 0.41981 ns at tt / ss / ff against 0.57263 / 1.0293 / 0.41978 ns before, with the
-   same thresholds and offsets. The 0.03 ps at ff lies
-   in the falling edges of THERM, where the latch's pull-up sits on VDDL. In a deck of the four delay cycles
-   alone, headers of 32u and 64u left it at 0.04 and 0.05 ps, and 2.7 pF of decap raised it to 0.08 ps.
+   Cause: with the inverters M21 to M24 on VDDL as well (8u header, 2.7 pF), their crowbar current while OM and OP
+   fall together drooped the rail by 12 mV at every decision (a deck of the four delay cycles alone), and the
+   decision at 12.5 mV overdrive took 1.0407 ns at ss_1v08_m40c against 1.0293 ns (flash bench). Fix: the inverters stay on VDD. The flash bench then reads
+   0.57262 / 1.0282 / 0.41981 ns at tt / ss / ff against 0.57263 / 1.0293 / 0.41978 ns before, with the same
+   thresholds and offsets. The 0.03 ps at ff lies in the falling edges of THERM, where the latch's pull-up sits on
+   VDDL. In the short deck, headers of 32u and 64u left it at 0.04 and 0.05 ps, and 2.7 pF
+   of decap raised it to 0.08 ps.
 
 1.17 DAC switch drivers under PD
-   Cause: the device sums of 4.12 put 0.72 uA of the 2.42 uA at ff_1v32_125c in the front end, 0.6 uA of it in
-   the 15 DAC units' drivers. Under PD each leaves PMOS pull-ups of 0.5 to 1 um at L = 0.13 um off with VDD across them
+   Cause: the device sums of 4.12 put 0.72 uA of the 2.42 uA at ff_1v32_125c in the front end, 0.6 uA of it in the
+   15 DAC units' drivers. Under PD each leaves PMOS pull-ups of 0.5 to 1 um at L = 0.13 um off with VDD across them
    (the pull-ups of GNP and GNN, which are low, and MB5 above the internal node PB), at 8 to 15 nA each. Fix: the
    pull-ups of GNP and GNN (MB4, MB5, MC3, MC4) take their sources from VDDS, the switched rail, with their wells
-   on VDD. Under PD their NMOS pull-downs, driven by the always-on phase drivers, hold GNP and GNN low, so the
-   NMOS switches stay open. GPP and GPN must be high to hold the PMOS switches open, so their drivers stay on
-   VDD. The front end draws 0.25 uA at ff (idle bench). The frontend bench, which takes VDDS from VDD, reads the
-   same figures as before at the three corners. The real rail was exercised only by a scratch run of 14 cycles
-   of the whole modulator at tt, from PD high at +half scale, with the deck that scripts/dc_bench.py writes: the
-   flash code alternated between 5 and 6 from the first cycle, and the output averaged 4.2 LSB over the last ten
-   cycles (4 expected). The dc runs themselves were not run.
+   on VDD. Under PD their NMOS pull-downs, driven by the always-on phase drivers, hold GNP and GNN low, so the NMOS
+   switches stay open. GPP and GPN must be high to hold the PMOS switches open, so their drivers stay on VDD. The
+   front end draws 0.25 uA at ff (idle bench). The frontend bench, which takes VDDS from VDD, reads the same
+   figures as before at the three corners. The real rail was exercised only by a scratch run of 14 cycles of the
+   whole modulator at tt, from PD high at +half scale, with the deck that scripts/dc_bench.py writes: the flash
+   code alternated between 5 and 6 from the first cycle, and the output averaged 4.2 LSB over the last ten cycles
+   (4 expected). The dc runs themselves were not run.
 
 2 Integrator
 ============
@@ -393,13 +393,13 @@ designed, unless an entry names the CI run of the README (section 5).
 
 4.12 PD current without owners
    Cause: the idle bench printed only the total, so about 0.9 uA of the 2.42 uA at ff_1v32_125c had no block to
-   answer for it. Fix: after the transient the bench sums, block by block, the currents that enter the PMOS
-   sources and wells on VDD (device terminal currents, no source added to the netlist), and prints the switched
-   rail behind the power-control header, the always-on part and the shares of the power control, flash, front end
-   and bench loads; integrator, VCO core and bias are the rest. PSP reports these PMOS terminal currents with the
-   opposite sign, which the sums undo. In a scratch copy of the bench on the previous netlist the shares at ff
-   were 0.74 uA for the flash, 0.72 for the front end, 0.44 for the power control (0.19 of it through the header),
-   0.11 each for the integrator, VCO core and bias, and 0.07 for the loads.
+   answer for it. Fix: after the transient the bench sums, block by block, the currents that enter the PMOS sources
+   and wells on VDD (device terminal currents, no source added to the netlist), and prints the switched rail behind
+   the power-control header, the always-on part and the shares of the power control, flash, front end and bench
+   loads; integrator, VCO core and bias are the rest. PSP reports these PMOS terminal currents with the opposite
+   sign, which the sums undo. In a scratch copy of the bench on the previous netlist the shares at ff were 0.74 uA
+   for the flash, 0.72 for the front end, 0.44 for the power control (0.19 of it through the header), 0.11 each for
+   the integrator, VCO core and bias, and 0.07 for the loads.
 
 5 Whole-modulator runs
 ======================

@@ -153,7 +153,7 @@ decoder sit on its own rail VDDL, which PD switches off. Every other block is al
 | Clock | spice/clkgen.spice | 114 | on the switched rail; sg13g2_lgcp_1 gate enabled by ISO low, one delay line of about 3.8 ns (three delay cells, then an rppd-cap_cmim RC) whose taps give both non-overlap gaps, PHI1E/PHI1, PHI2E/PHI2, CLKC, and CLKS, which is low only between the CLK fall and the RC tap |
 | Bias | cells/bias.sch | 28 | current set by one NMOS threshold across an rppd (10.1 to 11.1 uA over the corners), a start-up latch that draws nothing once the core runs, PD switches and footers, 10 uA mirror gates NB and PB, VCMI of about 0.30 V from a follower with a cap_cmim reservoir |
 | Front end | spice/frontend.spice, cells/fe_*.sch | 354 | one bootstrap circuit a side driving the 8 input switches, 8 Cs units and 8 DAC2 units a side (3 cap_cmim cells each), their drivers trimmed to each unit's tie-offs (fe_dac1_unit, fe_dac2_unit, and the general fe_dac_unit for unit 7), top-plate switches to VCMI and the summing nodes |
-| Flash | spice/flash.spice, cells/fl_*.sch | 333 | 7 StrongARM comparators (12u/0.3u input pairs, 8u/0.3u latch, stacked tail) with NOR latches, 64-segment rppd ladder opened by PD, two 4:1 tap muxes a comparator moving both references by half the dither, SR latches and dither decoder on VDDL behind a 16u/0.3u header opened by PD, Q held low under PD |
+| Flash | spice/flash.spice, cells/fl_*.sch | 333 | 7 StrongARM comparators (12u/0.3u input pairs, 8u/0.3u latch, stacked tail) with NOR latches, 64-segment rppd ladder opened by PD, two 4:1 tap muxes a comparator moving both references by half the dither, SR latches and dither decoder on VDDL behind a 16u/0.3u header that PD switches off, Q held low under PD |
 | Integrator | spice/integrator.spice, cells/ota.sch, cells/cmfb.sch, cells/int_ci.sch | 59 | folded-cascode OTA with PMOS input pair and short PD footers, switched-capacitor CMFB, Ci of 135 cells a side, reset switches |
 | VCO core | spice/vco_core.spice, cells/vco_*.sch | 201 | I0 = (VREFP - VREFN)/80 kOhm, V-to-I of two constant-current followers with rppd degeneration between their sources, 8 differential stages whose swing a switched-capacitor reference on PHI1 and PHI2 sets to I0/(fs (CA + CB)), low clamps raised with the ring current through RS, restorer pair and phase driver slaved to the ring current, every NMOS source on a footer opened by PD |
 | Logic | rtl/dither.sv, rtl/dwa.sv, rtl/mod_logic.sv; build/logic/mod_logic.spice | 596 as kit cells | DWA pointer p = (p + k) mod 7 advanced at the fall of PHI2, rotator, 2-bit dither counter advanced at its rise; on the switched rail |
