@@ -103,11 +103,11 @@ designed, unless an entry names the CI run of the README (section 5).
 1.16 Output inverters on the switched rail
    Cause: with the inverters M21 to M24 on VDDL as well (8u header, 2.7 pF), their crowbar current while OM and OP
    fall together drooped the rail by 12 mV at every decision (a deck of the four delay cycles alone), and the
-   decision at 12.5 mV overdrive took 1.0407 ns at ss_1v08_m40c against 1.0293 ns (flash bench). Fix: the inverters stay on VDD. The flash bench then reads
-   0.57262 / 1.0282 / 0.41981 ns at tt / ss / ff against 0.57263 / 1.0293 / 0.41978 ns before, with the same
-   thresholds and offsets. The 0.03 ps at ff lies in the falling edges of THERM, where the latch's pull-up sits on
-   VDDL. In the short deck, headers of 32u and 64u left it at 0.04 and 0.05 ps, and 2.7 pF
-   of decap raised it to 0.08 ps.
+   decision at 12.5 mV overdrive took 1.0407 ns at ss_1v08_m40c against 1.0293 ns (flash bench). Fix: the inverters
+   stay on VDD. The flash bench then reads 0.57262 / 1.0282 / 0.41981 ns at tt / ss / ff against 0.57263 / 1.0293 /
+   0.41978 ns before, with the same thresholds and offsets. The 0.03 ps at ff lies in the falling edges of THERM,
+   where the latch's pull-up sits on VDDL. In the short deck, headers of 32u and 64u left it at 0.04 and 0.05 ps,
+   and 2.7 pF of decap raised it to 0.08 ps.
 
 1.17 DAC switch drivers under PD
    Cause: the device sums of 4.12 put 0.72 uA of the 2.42 uA at ff_1v32_125c in the front end, 0.6 uA of it in the
