@@ -80,7 +80,7 @@ designed, unless an entry names the CI run of the README (section 5).
    (1.4 nA against 15 nA). The flash then draws 0.42 uA at ff (idle bench). The StrongARM stages and their output
    inverters stay on VDD (1.16), and their stacked tails (0.25 uA) and inverters (0.12 uA) are most of what is
    left. The flash bench's own PD figure (0.57 uA at ff, with its clock driver and loads) is taken 0.4 us after PD
-   rises, while the decap still feeds the leakage of VDDL's gates, so it reads low; the idle bench, which starts
+   rises, while the decap still feeds the leakage of VDDL's gates, so it reads low. The idle bench, which starts
    under PD, gives the steady state.
 
 1.14 Threshold window of the flash bench
