@@ -19,7 +19,8 @@ NETLISTS   := $(patsubst cells/%.sch,build/netlists/%.spice,$(SCHEMATICS))
 RTL        := rtl/dither.sv rtl/dwa.sv rtl/mod_logic.sv
 LEVELS     := $(filter-out spice/digital%,$(wildcard spice/*.spice))
 
-.PHONY: all setup netlists logic test dc signoff ci overload pd-exit flash-mismatch power-ctl count clean
+.PHONY: all setup netlists logic test dc signoff ci overload pd-exit flash-mismatch power-ctl crossings \
+        crossing-blocks crossing-flash count clean
 
 # ------------------------------------------------------------------------------
 # Build
@@ -86,6 +87,39 @@ flash-mismatch: all
 
 power-ctl: all
 	signoff sim $(CONFIG) power_ctl -j 3 --out build/power_ctl
+
+# ------------------------------------------------------------------------------
+# Crossings
+# ------------------------------------------------------------------------------
+
+CROSSING_CONFIG  := crossings/crossings.toml
+CROSSINGS        := ff_1v08_125c ss_1v08_125c ff_1v32_m40c ff_1v32_125c_rc_wcs ss_1v08_m40c_rc_bcs
+CROSSING_BENCHES := vco idle wake frontend ota power_ctl startup ota_offset integrator_wake
+CROSSING_RUNS    := $(foreach bench,$(CROSSING_BENCHES),$(foreach corner,$(CROSSINGS),build/crossings/$(bench).$(corner).log))
+CROSSING_FLASH   := $(foreach corner,$(CROSSINGS),build/crossings/flash.$(corner).log)
+
+# The flash runs last, after every other block. Each run keeps going past a failed one and the target fails at
+# the end, so that one stop does not hide the other crossings.
+crossings: all
+	rm -rf build/crossings
+	status=0; \
+	$(MAKE) -k -j 3 crossing-blocks || status=1; \
+	$(MAKE) -k -j 3 crossing-flash || status=1; \
+	grep -h -e '^row ' -e '^cpu ' -e '^exit ' $(CROSSING_RUNS) $(CROSSING_FLASH); \
+	exit $$status
+
+crossing-blocks: $(CROSSING_RUNS)
+
+crossing-flash: $(CROSSING_FLASH)
+
+# one bench at one crossing: signoff's output, then its CPU time and exit status
+build/crossings/%.log:
+	@mkdir -p $(@D)
+	@run="$(subst ., ,$*)"; set -- $$run; \
+	/usr/bin/time -f "cpu $$1 $$2 %U s user %S s system" -o $@.cpu \
+	  signoff sim $(CROSSING_CONFIG) $$1 --corner $$2 --samples 0 -j 1 --out build/crossings/$$1/$$2 > $@ 2>&1; \
+	status=$$?; cat $@.cpu >> $@; rm -f $@.cpu; echo "exit $$1 $$2 $$status" >> $@; \
+	echo "$$1 at $$2: exit $$status"; exit $$status
 
 # the macro with its logic as kit cells, then the netlist of the whole-modulator runs
 count: all
