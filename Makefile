@@ -92,14 +92,16 @@ power-ctl: all
 # Crossings
 # ------------------------------------------------------------------------------
 
+# longest benches first, so that the three jobs stay busy to the end
 CROSSING_CONFIG  := crossings/crossings.toml
-CROSSINGS        := ff_1v08_125c ss_1v08_125c ff_1v32_m40c ff_1v32_125c_rc_wcs ss_1v08_m40c_rc_bcs
+CROSSINGS        := ff_1v08_125c ss_1v08_125c ff_1v32_m40c ff_1v32_125c_rc_wcs ss_1v08_m40c_rc_bcs ss_1v32_125c \
+                    ff_1v08_m40c
 CROSSING_BENCHES := vco idle wake frontend ota power_ctl startup ota_offset integrator_wake
 CROSSING_RUNS    := $(foreach bench,$(CROSSING_BENCHES),$(foreach corner,$(CROSSINGS),build/crossings/$(bench).$(corner).log))
 CROSSING_FLASH   := $(foreach corner,$(CROSSINGS),build/crossings/flash.$(corner).log)
 
-# The flash runs last, after every other block. Each run keeps going past a failed one and the target fails at
-# the end, so that one stop does not hide the other crossings.
+# The flash runs after the other blocks. A failed run does not stop the others, and the target fails at the end,
+# so that one stop does not hide the other crossings.
 crossings: all
 	rm -rf build/crossings
 	status=0; \

@@ -524,3 +524,34 @@ diagnosis only, and no figure of a row comes from it. Cycle counts start at the 
    with 'timestep too small' at 5.06 us of the 10 us ramp (node vddf), where the bias and the V-to-I pass through
    weak inversion in steps of up to 200 ns. Fix: the fast ramp's PWL carries a corner every 0.5 us. The bench
    then reads 11.07 / 11.08 / 10.08 uA at tt / ss / ff.
+
+6 Crossings
+===========
+
+The entries below come from ``make crossings`` (schematic, 2026-12-21), which runs each block bench once at the
+crossings of the long runs, section 3. No block was changed after these runs.
+
+6.1 Wake past 1 us at 125 C, open
+   The wake bench reads 1.093 us at ss_1v08_125c, 1.119 us at ss_1v32_125c and 1.160 us at
+   ff_1v32_125c_rc_wcs against the 1 us of the wake row (0.943 us at ff_1v08_125c). In each of these runs the
+   bias current is within 1 % of its final value 55 to 59 ns after PD falls, so the VCO frequency sets the time.
+   Cause: not traced. Fix: none yet.
+
+6.2 VCO at ss, 1.08 V and 125 C, open
+   The vco bench reads Kv 31.1 MHz/V, Kv/f0 6.7 /V and a loop gain of 0.44, against the 0.8 to 1.25 of the
+   architecture (section 2), with vco_linearity at 1.95 % and a ceiling of 6.84 MHz. At ss_1v32_125c the same
+   bench reads Kv 61.5 MHz/V and a loop gain of 0.88, so the loss comes with the low supply at ss and 125 C.
+   vco_linearity also misses at ff_1v32_125c_rc_wcs (2.62 %), ss_1v32_125c (1.49 %) and ff_1v08_m40c (1.10 %).
+   Cause: not traced. Fix: none yet.
+
+6.3 Newton stops at the crossings, open
+   11 of the 70 runs stopped with 'timestep too small'. Ten name node vdd with a step under 1e-21 s: vco (two),
+   wake (three), power_ctl (three) and frontend (two), seven of them at ff and -40 C or with fast passives
+   against slow devices. The power_ctl stop at ff_1v32_m40c falls 1.3 ns after PD, as the switched rail powers
+   up (4.11). The start-up bench at ss_1v08_m40c_rc_bcs stopped at 5.18 us of the fast ramp on node vddf, close
+   to the stop of 5.19 before its fix. Cause: not traced. Fix: none yet.
+
+6.4 PD current at ff and 125 C, open
+   The idle bench reads 2.17 uA at ff_1v08_125c and 2.42 uA at ff_1v32_125c_rc_wcs, the same as at ff_1v32_125c,
+   against the 2 uA of the pd_current row, which the specification states at ff_1v32_125c alone. The flash
+   bench reads 0.81 and 0.92 uA for the flash alone at these crossings (1.13). Fix: none yet.

@@ -61,3 +61,317 @@ runs of the committed cells on this machine (2026-12-21, schematic).
        the release follows 55 ns later and the first PHI1 at 109 to 112 ns. The ss run stops with 'timestep too
        small' at 592 ns, after these figures; the tt figures come from an earlier version of the bench (VDD behind
        1 Ohm, 800 ns).
+
+3 Crossings
+===========
+
+The locked corners pair slow devices with the low supply, -40 C and slow passives (ss_1v08_m40c), and fast
+devices with the high supply, 125 C and fast passives (ff_1v32_125c). The crossings take the other ends of the
+specification's ranges (VDD 1.08 to 1.32 V, -40 to 125 C) and set the passives against the devices. Each is
+named by process, supply and temperature. The passive corners (res, cap and hbt) are wcs with ss devices and bcs
+with ff devices, except in ff_1v32_125c_rc_wcs (slow passives with fast devices) and ss_1v08_m40c_rc_bcs (fast
+passives with slow devices).
+
+``make crossings`` runs each block bench once at each crossing, on the real bias and without mismatch samples
+(``--samples 0``), three simulations at a time and the flash last. The crossings are defined in
+crossings/crossings.toml, a configuration that includes the sign-off configuration and adds its own corners. It
+is kept out of signoff/ so that CI does not run it. Each run leaves its log in build/crossings/, with its CPU time
+(user and system, from /usr/bin/time) and exit status. The whole-modulator benches (dc_pos, dc_neg, overload,
+pd_exit) are not run at the crossings. The ota_offset row needs 30 mismatch samples, so at the crossings the bench
+gives the offset without mismatch only, and its row is not judged. ss_1v08_m40c is a locked corner, run by CI.
+
+The table below gives the results of ``make crossings`` on the committed cells (schematic, 2026-12-21, on a
+shared machine). ss_1v32_125c and ff_1v08_m40c were added to the target while it ran, so their flash runs ran
+within it and their other benches right after it (``make -k -j 3 crossing-blocks``). Every row is judged against
+its limit at every crossing, although the specification states pd_current at ff_1v32_125c alone. Figures that no
+row reads are given without a verdict. A stop is an ngspice stop with 'timestep too small' at the time given,
+which leaves the run without figures. The 70 runs took 160 CPU-min.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 10 16 10 10 10 10 10 10 10
+
+   * - Bench
+     - Row (limit) or figure
+     - ff_1v08_125c
+     - ss_1v08_125c
+     - ff_1v32_m40c
+     - ff_1v32_125c_rc_wcs
+     - ss_1v08_m40c_rc_bcs
+     - ss_1v32_125c
+     - ff_1v08_m40c
+   * - startup
+     - bias_startup (at least 1 uA)
+     - 9.50 uA, met
+     - 9.62 uA, met
+     - 12.49 uA, met
+     - 7.76 uA, met
+     - stop at 5.18 us
+     - 10.23 uA, met
+     - 11.60 uA, met
+   * - startup
+     - CPU time (s)
+     - 35
+     - 34
+     - 36
+     - 35
+     - 7
+     - 28
+     - 29
+   * - frontend
+     - sampling_cap (at least 0.5 pF)
+     - 0.901 pF, met
+     - 1.099 pF, met
+     - 0.899 pF, met
+     - 1.092 pF, met
+     - 0.904 pF, met
+     - stop at 565 ns
+     - stop at 364 ns
+   * - frontend
+     - input_switch (at most 0.01 %)
+     - 0.00079 %, met
+     - 0.00273 %, met
+     - 0.00032 %, met
+     - 0.00099 %, met
+     - 0.00173 %, met
+     - stop at 565 ns
+     - stop at 364 ns
+   * - frontend
+     - DAC2-to-DAC1 unit charge ratio
+     - 0.99342
+     - 0.99951
+     - 1.00010
+     - 0.99959
+     - 0.99961
+     - stop at 565 ns
+     - stop at 364 ns
+   * - frontend
+     - CPU time (s)
+     - 110
+     - 120
+     - 152
+     - 135
+     - 155
+     - 130
+     - 49
+   * - flash
+     - decision time at 12.5 mV overdrive
+     - 0.58 ns
+     - 0.94 ns
+     - 0.36 ns
+     - 0.42 ns
+     - 1.05 ns
+     - 0.60 ns
+     - 0.59 ns
+   * - flash
+     - worst threshold error (5 mV grid)
+     - 3.5 mV
+     - 8.3 mV
+     - 3.5 mV
+     - 8.2 mV
+     - 3.5 mV
+     - 8.3 mV
+     - 3.5 mV
+   * - flash
+     - PD current
+     - 0.806 uA
+     - 0.104 uA
+     - 0.0531 uA
+     - 0.92 uA
+     - 0.041 uA
+     - 0.115 uA
+     - 0.0499 uA
+   * - flash
+     - CPU time (s)
+     - 221
+     - 243
+     - 258
+     - 247
+     - 269
+     - 276
+     - 232
+   * - ota
+     - ota_gain (at least 46 dB)
+     - 47.3 dB, met
+     - 50.0 dB, met
+     - 58.5 dB, met
+     - 53.4 dB, met
+     - 57.3 dB, met
+     - 54.3 dB, met
+     - 57.2 dB, met
+   * - ota
+     - ota_phase_margin (at least 60 deg)
+     - 69.9, 83.2 deg, met
+     - 69.6, 84.3 deg, met
+     - 68.3, 82.2 deg, met
+     - 70.1, 83.7 deg, met
+     - 67.8, 81.3 deg, met
+     - 68.9, 83.7 deg, met
+     - 68.5, 82.6 deg, met
+   * - ota
+     - ota_cm_phase_margin (at least 60 deg)
+     - 93.1, 94.9 deg, met
+     - 90.2, 92.0 deg, met
+     - 88.7, 91.1 deg, met
+     - 89.5, 90.6 deg, met
+     - 77.1, 88.5 deg, met
+     - 89.8, 90.3 deg, met
+     - 88.1, 90.7 deg, met
+   * - ota
+     - phi2 time constant
+     - 3.56 ns
+     - 4.05 ns
+     - 2.00 ns
+     - 4.51 ns
+     - 1.98 ns
+     - 3.76 ns
+     - 2.15 ns
+   * - ota
+     - CPU time (s)
+     - 19
+     - 19
+     - 33
+     - 29
+     - 27
+     - 18
+     - 20
+   * - ota_offset
+     - offset without mismatch
+     - 0.000 mV
+     - 0.000 mV
+     - 0.000 mV
+     - 0.000 mV
+     - 0.000 mV
+     - 0.000 mV
+     - 0.000 mV
+   * - ota_offset
+     - CPU time (s)
+     - 10
+     - 9
+     - 13
+     - 10
+     - 14
+     - 8
+     - 12
+   * - integrator_wake
+     - output common mode one cycle after CIRST falls
+     - -39.6 mV
+     - -2.1 mV
+     - -3.6 mV
+     - -38.5 mV
+     - 80.0 mV
+     - -30.1 mV
+     - 2.7 mV
+   * - integrator_wake
+     - CPU time (s)
+     - 15
+     - 15
+     - 14
+     - 14
+     - 14
+     - 11
+     - 10
+   * - vco
+     - vco_linearity (at most 1 %)
+     - stop at 83 ns
+     - 1.95 %, missed
+     - 0.95 %, met
+     - 2.62 %, missed
+     - stop at 228 ns
+     - 1.49 %, missed
+     - 1.10 %, missed
+   * - vco
+     - f0
+     - stop at 83 ns
+     - 4.63 MHz
+     - 5.30 MHz
+     - 5.85 MHz
+     - stop at 228 ns
+     - 5.09 MHz
+     - 4.86 MHz
+   * - vco
+     - loop gain a g (0.8 to 1.25 in the architecture, section 2)
+     - stop at 83 ns
+     - 0.44
+     - 1.03
+     - 0.97
+     - stop at 228 ns
+     - 0.88
+     - 0.97
+   * - vco
+     - CPU time (s)
+     - 35
+     - 557
+     - 664
+     - 630
+     - 49
+     - 519
+     - 525
+   * - power_ctl
+     - PD current from VDD, CLK running
+     - 0.436 uA
+     - 0.0357 uA
+     - stop at 457 ns
+     - stop at 640 ns
+     - 0.000844 uA
+     - 0.041 uA
+     - stop at 589 ns
+   * - power_ctl
+     - release after PD falls
+     - 55.1 ns
+     - 55.4 ns
+     - stop at 457 ns
+     - stop at 640 ns
+     - 55.4 ns
+     - 55.1 ns
+     - stop at 589 ns
+   * - power_ctl
+     - CPU time (s)
+     - 86
+     - 78
+     - 51
+     - 84
+     - 86
+     - 74
+     - 55
+   * - wake
+     - wake (at most 1 us)
+     - 0.943 us, met
+     - 1.093 us, missed
+     - stop at 977 ns
+     - 1.160 us, missed
+     - stop at 543 ns
+     - 1.119 us, missed
+     - stop at 688 ns
+   * - wake
+     - CPU time (s)
+     - 457
+     - 412
+     - 209
+     - 465
+     - 86
+     - 445
+     - 136
+   * - idle
+     - pd_current (at most 2 uA)
+     - 2.17 uA, missed
+     - 0.158 uA, met
+     - 0.0261 uA, met
+     - 2.42 uA, missed
+     - 0.00211 uA, met
+     - 0.185 uA, met
+     - 0.0119 uA, met
+   * - idle
+     - CPU time (s)
+     - 100
+     - 98
+     - 152
+     - 112
+     - 94
+     - 93
+     - 81
+
+
+Every row is met at every crossing where its bench ran, except vco_linearity, wake and pd_current. No block was
+changed after the run. Each miss and each stop is listed in signoff/pending under a key that starts with
+``crossing_``, and the design notes (section 6) give what the runs show of each.

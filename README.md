@@ -93,6 +93,13 @@ Other targets: `make netlists`, `make logic`, `make count` (MOS in the macro and
 `make overload` and `make pd-exit` (long runs outside CI), `make flash-mismatch` (the flash bench over ten
 mismatch seeds at tt), `make power-ctl` (the power control block alone at the three corners), `make ci`.
 
+`make crossings` runs every block bench once, without mismatch samples, at the crossings of process, supply,
+temperature and passives that the locked corners leave out (ff and ss at 1.08 V and 125 C, ff at 1.32 V and
+-40 C, slow passives with fast devices and the reverse, ss at 1.32 V and 125 C, ff at 1.08 V and -40 C). It runs
+outside CI from its own configuration, crossings/crossings.toml, which CI does not read, and took 160 CPU-min,
+about an hour at three simulations at a time. Its results and the CPU time of each run are in the long runs,
+section 3.
+
 The project needs `signoff`, the sign-off command installed on the machine (`signoff help`). It runs every bench
 at the corners and mismatch samples of the specification and judges each row. Its last line is the verdict, and
 only SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that failed is on the list in
