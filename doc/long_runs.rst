@@ -372,6 +372,7 @@ which leaves the run without figures. The 70 runs took 160 CPU-min.
      - 81
 
 
-Every row is met at every crossing where its bench ran, except vco_linearity, wake and pd_current. No block was
-changed after the run. Each miss and each stop is listed in signoff/pending under a key that starts with
+Every row is met at every crossing where its bench ran, except vco_linearity, wake and pd_current. Of the
+figures that no row reads, the loop gain at ss_1v08_125c (0.44) is far outside its window. No block was changed
+after the run. Each miss and each stop is listed in signoff/pending under a key that starts with
 ``crossing_``, and the design notes (section 6) give what the runs show of each.

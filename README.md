@@ -78,6 +78,11 @@ switched-capacitor swing reference meets wake and the loop-gain window at every 
 under PD, but misses vco_linearity at tt and ff and keeps an f0 spread of -21 to +20 % (design notes 3.21 and
 3.22). Section 5 gives the cost of the runs.
 
+The block benches were also run once at seven crossings of process, supply, temperature and passives outside
+the locked corners (section 2, `make crossings`). There vco_linearity, wake and pd_current miss at some
+crossings, the VCO's loop gain falls to 0.44 at ss, 1.08 V and 125 C, and 11 of the 70 runs stop with 'timestep
+too small'. Each case is listed in signoff/pending.
+
 ## 2 Running
 
 Two commands cover the work. Each does its own set-up on a fresh machine (Python packages, netlists from the
