@@ -93,6 +93,11 @@ switched-capacitor swing reference meets wake and the loop-gain window at every 
 under PD, but misses vco_linearity at tt and ff and keeps an f0 spread of -21 to +20 % (design notes 3.21 and
 3.22). Section 5 gives the cost of the runs.
 
+The block benches were also run once at seven crossings of process, supply, temperature and passives outside
+the locked corners (section 2, `make crossings`). There vco_linearity, wake and pd_current miss at some
+crossings, the VCO's loop gain falls to 0.44 at ss, 1.08 V and 125 C, and 11 of the 70 runs stop with 'timestep
+too small'. Each case is listed in signoff/pending.
+
 ## 2 Running
 
 Two commands cover the work. Each does its own set-up on a fresh machine (Python packages, netlists from the
@@ -107,6 +112,13 @@ Other targets: `make netlists`, `make logic`, `make count` (MOS in the macro and
 `make signoff` (every row),
 `make overload` and `make pd-exit` (long runs outside CI), `make flash-mismatch` (the flash bench over ten
 mismatch seeds at tt), `make power-ctl` (the power control block alone at the three corners), `make ci`.
+
+`make crossings` runs every block bench once, without mismatch samples, at the crossings of process, supply,
+temperature and passives that the locked corners leave out (ff and ss at 1.08 V and 125 C, ff at 1.32 V and
+-40 C, slow passives with fast devices and the reverse, ss at 1.32 V and 125 C, ff at 1.08 V and -40 C). It runs
+outside CI from its own configuration, crossings/crossings.toml, which CI does not read, and took 160 CPU-min,
+about an hour at three simulations at a time. Its results and the CPU time of each run are in the long runs,
+section 3.
 
 The project needs `signoff`, the sign-off command installed on the machine (`signoff help`). It runs every bench
 at the corners and mismatch samples of the specification and judges each row. Its last line is the verdict, and
