@@ -597,7 +597,9 @@ crossings of the long runs, section 3. No block was changed after these runs.
    up (4.11). The start-up bench at ss_1v08_m40c_rc_bcs stopped at 5.18 us of the fast ramp on node vddf, close
    to the stop of 5.19 before its fix. Cause: not traced. Fix: none yet.
 
-6.4 PD current at ff and 125 C, open
+6.4 PD current at ff and 125 C
    The idle bench reads 2.17 uA at ff_1v08_125c and 2.42 uA at ff_1v32_125c_rc_wcs, the same as at ff_1v32_125c,
    against the 2 uA of the pd_current row, which the specification states at ff_1v32_125c alone. The flash
-   bench reads 0.81 and 0.92 uA for the flash alone at these crossings (1.13). Fix: none yet.
+   bench reads 0.81 and 0.92 uA for the flash alone at these crossings (1.13). Fix: the flash latches and decoder
+   on a rail switched off by PD and the DAC gate pull-ups on the switched rail (1.16, 1.17). The idle bench then
+   reads 1.49 uA at ff_1v08_125c and 1.62 uA at ff_1v32_125c_rc_wcs.

@@ -354,10 +354,10 @@ which leaves the run without figures. The 70 runs took 160 CPU-min.
      - 136
    * - idle
      - pd_current (at most 2 uA)
-     - 2.17 uA, missed
+     - 2.17 uA, missed (1.49 uA, met, after the flash and front-end power-down changes)
      - 0.158 uA, met
      - 0.0261 uA, met
-     - 2.42 uA, missed
+     - 2.42 uA, missed (1.62 uA, met, after the same changes)
      - 0.00211 uA, met
      - 0.185 uA, met
      - 0.0119 uA, met
@@ -372,7 +372,10 @@ which leaves the run without figures. The 70 runs took 160 CPU-min.
      - 81
 
 
-Every row is met at every crossing where its bench ran, except vco_linearity, wake and pd_current. Of the
+Every row is met at every crossing where its bench ran, except vco_linearity, wake and pd_current. The idle bench
+was run again at ff_1v08_125c and ff_1v32_125c_rc_wcs after the power-down changes of the flash and the front
+end (design notes 1.16 and 1.17), with ``signoff sim crossings/crossings.toml idle --corner C --samples 0``
+(schematic, 2026-12-21), and then met pd_current at both. The other figures of the table predate those changes. Of the
 figures that no row reads, the loop gain at ss_1v08_125c (0.44) is far outside its window. No block was changed
 after the run. Each miss and each stop is listed in signoff/pending under a key that starts with
 ``crossing_``, and the design notes (section 6) give what the runs show of each.

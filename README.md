@@ -94,8 +94,8 @@ under PD, but misses vco_linearity at tt and ff and keeps an f0 spread of -21 to
 3.22). Section 5 gives the cost of the runs.
 
 The block benches were also run once at seven crossings of process, supply, temperature and passives outside
-the locked corners (section 2, `make crossings`). There vco_linearity, wake and pd_current miss at some
-crossings, the VCO's loop gain falls to 0.44 at ss, 1.08 V and 125 C, and 11 of the 70 runs stop with 'timestep
+the locked corners (section 2, `make crossings`). There vco_linearity and wake miss at some crossings
+(pd_current too before the power-down changes of R13, met at both of its crossings after them), the VCO's loop gain falls to 0.44 at ss, 1.08 V and 125 C, and 11 of the 70 runs stop with 'timestep
 too small'. Each case is listed in signoff/pending.
 
 ## 2 Running
