@@ -36,8 +36,8 @@ finding in this project, and says so plainly where that part is not built yet.
      - serious
      - An sg13g2_lgcp_1 gate at the CLK pin stops every internal clock under PD. The DWA pointer and dither
        counter are reset under PD.
-     - pd_current row (idle bench, whole modulator started in PD with CLK running). The planted power-down fault,
-       now a slip that leaves the switched domain powered (finding 14), is not built yet (listed).
+     - pd_current row (idle bench, whole modulator started in PD with CLK running). The planted fault
+       pd_domain_powered, a slip that leaves the switched domain powered (finding 14), fails it.
    * - 3
      - Whole-modulator runs of about 2,200 transistors at about 300 steps a cycle cost 30 CPU-min each, and CI
        would not fit 120 minutes on two cores.
@@ -74,7 +74,9 @@ finding in this project, and says so plainly where that part is not built yet.
      - serious
      - The wake bench starts from the PD-high state with every mirror load, its script fails when the final
        current is under 1 uA or the VCO count lies outside 2 to 6, and the start-up bench adds a 1 ms ramp.
-     - wake and bias_startup rows. The planted fault that removes the start-up device is not built yet (listed).
+     - wake and bias_startup rows. The planted fault that removes the start-up device fails wake (2.0 us or more
+       at tt, 1.108 us at ff in the fault's runs). The 1 ms ramp also starts the cell without it, by subthreshold
+       current, so bias_startup cannot catch the fault; that entry is listed as a miss (design notes 3.26).
    * - 8
      - In phi1 and the gaps the feedback factor is 0.95 with a lighter load, so the crossover is about 3.6 times
        higher than in phi2 and the phase margin falls to 25 to 33 degrees while a phi2-only bench passes.
@@ -216,7 +218,8 @@ what covers each now, and plainly where that is not built yet.
        PD switches off (0.42 uA at ff, 0.74 before), and the pull-ups of the DAC switch gates on the switched
        rail (front end 0.25 uA, 0.72 before): 1.62 uA at ff.
      - pd_current row on the idle bench (met at ff), which prints each domain's and block's share; power_ctl
-       bench outside CI; review:pd_domain in signoff/pending. The planted PD fault is not built yet.
+       bench outside CI; review:pd_domain in signoff/pending. The planted fault pd_domain_powered reads 5.29 uA
+       at ff.
    * - 15
      - Comparator offset sigma about 10.7 mV, which uses the whole allowance between the residue and the VCO
        window.
