@@ -297,3 +297,50 @@ The plan revised after the first cut was reviewed once more by hand calculation 
        header at ff, inside the 0.65 and 0.3 uA budgets.
      - power_ctl bench prints each domain's current; pd_current on the whole modulator once the domain is wired
        (pending).
+
+5 Findings of the crossings and the planted faults
+==================================================
+
+Each block bench was run once at seven crossings of process, supply, temperature and passives outside the locked
+corners (make crossings, long runs section 3), and the planted faults were run against their rows. The cases
+below were found there. The last column names the run or row that covers each, and says where it is still open.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 9 30 27
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix or reason
+     - Covered by
+   * - 23
+     - ss devices at 1.08 V and 125 C: Kv falls to 31.1 MHz/V and the loop gain to 0.44, with vco_linearity at
+       1.95 %; at ss_1v32_125c the loop gain is 0.88.
+     - serious
+     - None yet; the cause is not traced (design notes 6.2).
+     - vco bench in make crossings; crossing_ss_1v08_125c_vco in signoff/pending.
+   * - 24
+     - Wake at 125 C: 1.093 to 1.160 us at three crossings, against 1 us. The bias settles within 59 ns, so the
+       VCO frequency sets the time.
+     - moderate
+     - None yet (design notes 6.1).
+     - wake bench in make crossings; crossing rows in signoff/pending.
+   * - 25
+     - 11 of the 70 crossing runs stop with 'timestep too small', most at ff and -40 C or with fast passives
+       against slow devices.
+     - moderate
+     - Cured bench by bench where the design notes of section 6 say so; the rest are open (6.3).
+     - make crossings; crossing rows in signoff/pending.
+   * - 26
+     - PD current 2.17 uA at ff_1v08_125c and 2.42 uA at ff_1v32_125c_rc_wcs.
+     - moderate
+     - The flash latches and decoder on a rail that PD switches off, the DAC gate pull-ups on the switched rail:
+       1.49 and 1.62 uA.
+     - idle bench at both crossings (long runs section 3); pd_current at the locked corners in CI.
+   * - 27
+     - With its start-up device removed, the bias cell still starts from both supply ramps, by subthreshold
+       current, and only the release from PD stays at zero current.
+     - minor
+     - None needed in the circuit; the start-up device serves the release from PD (design notes 3.26).
+     - planted fault startup_removed_wake (caught by wake); startup_removed_bias_startup listed as a miss.
