@@ -24,9 +24,11 @@ integrator. They are too long for CI and are started by make. Both use the deck 
    * - ``make overload``
      - 1.5 x full scale (+0.6 V) for 100 cycles (5 us), then +half scale for 140 cycles; error_pct over the last
        100 cycles, within +/-1 % of span if the loop has recovered.
-     - Not run yet. A whole-modulator run now costs about 24 CPU-s a cycle with the logic and sampler event
-       driven, so 240 cycles take about 100 CPU-min, and Newton still stops some runs after 50 to 110 cycles
-       (design notes 5.17).
+     - Run once (``signoff sim signoff/meadow_tally.toml overload --corner tt_1v20_27c``, schematic,
+       2026-12-21, on the cells of the CI run before the power-down changes of the flash and the front end):
+       241 cycles, error_pct +0.125 % (mean +4.02 LSB for +4.00), so the loop has recovered from the overload
+       within the 40 cycles before the window. Power 0.588 mW, summing-node common mode -15.5 mV, 294 points,
+       51 rejected and 1,537 Newton iterations a cycle, 20.1 CPU-s a cycle and 81.2 CPU-min in all.
    * - ``make pd-exit``
      - The integrator outputs preset to +0.3 V differential while PD is high, then +half scale for 120 cycles
        after PD falls; error_pct over cycles 21 to 120.
