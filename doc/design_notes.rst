@@ -588,7 +588,15 @@ crossings of the long runs, section 3. No block was changed after these runs.
    architecture (section 2), with vco_linearity at 1.95 % and a ceiling of 6.84 MHz. At ss_1v32_125c the same
    bench reads Kv 61.5 MHz/V and a loop gain of 0.88, so the loss comes with the low supply at ss and 125 C.
    vco_linearity also misses at ff_1v32_125c_rc_wcs (2.62 %), ss_1v32_125c (1.49 %) and ff_1v08_m40c (1.10 %).
-   Cause: not traced. Fix: none yet.
+   Cause: a DC sweep of the V-to-I alone shows the follower M1P in triode. At ss, 1.08 V and 125 C its source S1
+   sits at 0.40 V, since the 20u/2u device needs only 0.14 V of VGS there, while its drain D1 sits at 0.48 V, one
+   VSG of the 2u/2u feedback device M2P below VDD. With 80 mV across it, S1 follows VINP by a third of the
+   expected slope, and the ring master current moves by 3.3 uA over +/-50 mV against 7.1 uA at ss_1v08_m40c.
+   Attempt, not taken: M2P, M2N and their copies M3P, M3N at 8u/2u lift D1 to 0.63 V. The sweep then gives
+   6.6 uA, and the vco bench reads a loop gain of 0.90 and 1.49 % at ss_1v08_125c, 0.86 and 0.90 % at
+   ss_1v08_m40c (with trtol=2), 1.01 and 2.37 % at ff_1v32_125c. At tt the bench stopped with 'timestep too
+   small' at 1.04 us on a PH edge, with and without trtol=2, and on the extracted core at tt and ss as well
+   (3.25), so the change waits for a vco bench that runs through its phase edges.
 
 6.3 Newton stops at the crossings, open
    11 of the 70 runs stopped with 'timestep too small'. Ten name node vdd with a step under 1e-21 s: vco (two),
