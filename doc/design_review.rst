@@ -318,7 +318,8 @@ below were found there. The last column names the run or row that covers each, a
      - ss devices at 1.08 V and 125 C: Kv falls to 31.1 MHz/V and the loop gain to 0.44, with vco_linearity at
        1.95 %; at ss_1v32_125c the loop gain is 0.88.
      - serious
-     - None yet; the cause is not traced (design notes 6.2).
+     - The follower M1P runs in triode there (design notes 6.2). Wider feedback devices restore a loop gain of
+       0.90 on the schematic, but the vco bench then stops on a PH edge at tt, so the change is not taken yet.
      - vco bench in make crossings; crossing_ss_1v08_125c_vco in signoff/pending.
    * - 24
      - Wake at 125 C: 1.093 to 1.160 us at three crossings, against 1 us. The bias settles within 59 ns, so the
