@@ -16,10 +16,31 @@ rsup    vdd_s  vdd  0.1
 xdecap  vdd  0  cap_cmim w=20u l=20u m=4
 
 * ---------------------------------------------------------------- CLK and PD
-* PD falls 5 ns before a CLK rise, while VDDS is still low
-vclk    clk_s  0  pulse(0 {vdd} 10n 200p 200p 24.8n 50n)
+* PD falls 5 ns before a CLK rise, while VDDS is still low.
+* CLK is the 20 MHz clock with corners every 0.5 ns from 2.75 to 9.25 ns after each edge, where the RC tap
+* starts the phases, as in the whole-modulator runs. Without them the runs at ff and -40 C stopped there.
+vclk    clk_s  0  pwl(
++ 0 0 10n 0 10.2n {vdd} 12.95n {vdd} 13.45n {vdd} 13.95n {vdd} 14.45n {vdd} 14.95n {vdd}
++ 15.45n {vdd} 15.95n {vdd} 16.45n {vdd} 16.95n {vdd} 17.45n {vdd} 17.95n {vdd} 18.45n {vdd} 18.95n {vdd}
++ 19.45n {vdd} 35n {vdd} 35.2n 0 37.95n 0 38.45n 0 38.95n 0 39.45n 0 39.95n 0
++ 40.45n 0 40.95n 0 41.45n 0 41.95n 0 42.45n 0 42.95n 0 43.45n 0 43.95n 0
++ 44.45n 0 60n 0 r=10n)
 rclk    clk_s  clk  100
-vpd     pd_s   0  pwl(0 {vdd} 455n {vdd} 456n 0)
+* PD carries a corner every 0.1 ns over the 12 ns after its fall, while every cell on VDDS powers up.
+vpd     pd_s   0  pwl(
++ 0 {vdd} 455n {vdd} 456n 0 456.1n 0 456.2n 0 456.3n 0 456.4n 0 456.5n 0 456.6n 0 456.7n 0
++ 456.8n 0 456.9n 0 457.0n 0 457.1n 0 457.2n 0 457.3n 0 457.4n 0 457.5n 0 457.6n 0 457.7n 0
++ 457.8n 0 457.9n 0 458.0n 0 458.1n 0 458.2n 0 458.3n 0 458.4n 0 458.5n 0 458.6n 0 458.7n 0
++ 458.8n 0 458.9n 0 459.0n 0 459.1n 0 459.2n 0 459.3n 0 459.4n 0 459.5n 0 459.6n 0 459.7n 0
++ 459.8n 0 459.9n 0 460.0n 0 460.1n 0 460.2n 0 460.3n 0 460.4n 0 460.5n 0 460.6n 0 460.7n 0
++ 460.8n 0 460.9n 0 461.0n 0 461.1n 0 461.2n 0 461.3n 0 461.4n 0 461.5n 0 461.6n 0 461.7n 0
++ 461.8n 0 461.9n 0 462.0n 0 462.1n 0 462.2n 0 462.3n 0 462.4n 0 462.5n 0 462.6n 0 462.7n 0
++ 462.8n 0 462.9n 0 463.0n 0 463.1n 0 463.2n 0 463.3n 0 463.4n 0 463.5n 0 463.6n 0 463.7n 0
++ 463.8n 0 463.9n 0 464.0n 0 464.1n 0 464.2n 0 464.3n 0 464.4n 0 464.5n 0 464.6n 0 464.7n 0
++ 464.8n 0 464.9n 0 465.0n 0 465.1n 0 465.2n 0 465.3n 0 465.4n 0 465.5n 0 465.6n 0 465.7n 0
++ 465.8n 0 465.9n 0 466.0n 0 466.1n 0 466.2n 0 466.3n 0 466.4n 0 466.5n 0 466.6n 0 466.7n 0
++ 466.8n 0 466.9n 0 467.0n 0 467.1n 0 467.2n 0 467.3n 0 467.4n 0 467.5n 0 467.6n 0 467.7n 0
++ 467.8n 0 467.9n 0 468.0n 0 )
 xrpd    pd_s   pd  0  rppd w=0.5e-6 l=1.674e-6 m=1 b=0
 
 * ---------------------------------------------------------------- device
