@@ -38,8 +38,17 @@ xbias  pd  nb  pb  vcmi  vdd  0  bias
 * ---------------------------------------------------------------- clock, power-down, reset
 * Clock edges at 10 ns + n x 50 ns. PD falls while CLK is still low, so the clock
 * gate opens cleanly. CIRST falls after the second PHI2, where the logic
-* releases it on chip.
-vclk    clk_s  0  pulse(0 {vdd} {10n+tw} 200p 200p 24.8n 50n)
+* releases it on chip. CLK carries corners every 0.5 ns from 2.75 to 9.25 ns
+* after each edge, where the RC tap starts the phases, so each phase edge starts
+* in a short step. Without them the runs at ss_1v32_125c and ff_1v08_m40c
+* stopped there with 'timestep too small'.
+vclk    clk_s  0  pwl(
++ 0 0 {10n+tw} 0 {10.2n+tw} {vdd} {12.95n+tw} {vdd} {13.45n+tw} {vdd} {13.95n+tw} {vdd}
++ {14.45n+tw} {vdd} {14.95n+tw} {vdd} {15.45n+tw} {vdd} {15.95n+tw} {vdd} {16.45n+tw} {vdd} {16.95n+tw} {vdd}
++ {17.45n+tw} {vdd} {17.95n+tw} {vdd} {18.45n+tw} {vdd} {18.95n+tw} {vdd} {19.45n+tw} {vdd} {35n+tw} {vdd}
++ {35.2n+tw} 0 {37.95n+tw} 0 {38.45n+tw} 0 {38.95n+tw} 0 {39.45n+tw} 0 {39.95n+tw} 0
++ {40.45n+tw} 0 {40.95n+tw} 0 {41.45n+tw} 0 {41.95n+tw} 0 {42.45n+tw} 0 {42.95n+tw} 0
++ {43.45n+tw} 0 {43.95n+tw} 0 {44.45n+tw} 0 {60n+tw} 0 r={10n+tw})
 xrclk   clk_s  clk  0  rppd  w=2e-6 l=0.5e-6 m=1 b=0
 vpd     pd_s  0  pwl(0 0 0.1n 0 2n {vdd} 7.8n {vdd} 8n 0)
 xrpd    pd_s  pd  0  rppd  w=0.5e-6 l=1.674e-6 m=1 b=0

@@ -593,9 +593,10 @@ crossings of the long runs, section 3. No block was changed after these runs.
 6.3 Newton stops at the crossings, open
    11 of the 70 runs stopped with 'timestep too small'. Ten name node vdd with a step under 1e-21 s: vco (two),
    wake (three), power_ctl (three) and frontend (two), seven of them at ff and -40 C or with fast passives
-   against slow devices. The power_ctl stop at ff_1v32_m40c falls 1.3 ns after PD, as the switched rail powers
-   up (4.11). The start-up bench at ss_1v08_m40c_rc_bcs stopped at 5.18 us of the fast ramp on node vddf, close
-   to the stop of 5.19 before its fix. Cause: not traced. Fix: none yet.
+   against slow devices. The start-up bench at ss_1v08_m40c_rc_bcs stopped at 5.18 us of the fast ramp on node
+   vddf. The start-up, power_ctl and frontend stops are cured by breakpoint combs in their benches (6.5 to 6.7).
+   The wake stops at ff_1v32_m40c (977 ns), ss_1v08_m40c_rc_bcs (543 ns) and ff_1v08_m40c (688 ns) and the vco
+   stops at ff_1v08_125c (83 ns) and ss_1v08_m40c_rc_bcs (228 ns) remain (6.8).
 
 6.4 PD current at ff and 125 C
    The idle bench reads 2.17 uA at ff_1v08_125c and 2.42 uA at ff_1v32_125c_rc_wcs, the same as at ff_1v32_125c,
@@ -603,3 +604,52 @@ crossings of the long runs, section 3. No block was changed after these runs.
    bench reads 0.81 and 0.92 uA for the flash alone at these crossings (1.13). Fix: the flash latches and decoder
    on a rail switched off by PD and the DAC gate pull-ups on the switched rail (1.16, 1.17). The idle bench then
    reads 1.49 uA at ff_1v08_125c and 1.62 uA at ff_1v32_125c_rc_wcs.
+
+6.5 Start-up bench at ss with fast passives
+   Cause: at ss_1v08_m40c_rc_bcs the start-up bench stopped at 5.18 us of the fast ramp (node vddf), with VDD near
+   0.56 V, where the bias cell and the V-to-I leave weak inversion. Between the 0.5 us corners of 5.19 the step
+   grew back to 200 ns. Fix: the fast ramp carries a corner every 0.1 us over its 10 us. The run then finishes
+   with 13.54 uA. At the locked corners the bench reads the same 11.07 / 11.08 / 10.08 uA at tt / ss / ff as
+   before, in 32 / 42 / 34 CPU-s against 34 / 42 / 35.
+
+6.6 Power control as the rail powers up and the phases start
+   Cause: at ff_1v32_m40c the power_ctl bench stopped 1.3 ns after PD fell, while the header raised VDDS and the
+   clock generator and sampler powered up within one step, as in 4.11. With a comb on PD alone the same run went
+   on to 638.5 ns and stopped 3.3 ns after a CLK fall, where the RC tap starts the phases (5.3). The stops at
+   ff_1v32_125c_rc_wcs (640 ns) and ff_1v08_m40c (589 ns) fall 4 to 5 ns after a CLK fall too, and the bench without
+   combs also stopped at 638.9 ns at the locked corner ff_1v32_125c. Fix: PD carries a corner every 0.1 ns
+   over the 12 ns after its fall, and CLK is a PWL that repeats every 50 ns with a corner every 0.5 ns from 2.75
+   to 9.25 ns after each edge, the combs of the DC runs (4.11, 5.5). The three crossings and the three locked
+   corners then finish, in 105 / 121 / 140 CPU-s at tt / ss / ff against 108 / 96 s and a stop after 95 s.
+   Against the bench without combs, the release and the first PHI1 move by less than 0.1 %, the rail and
+   power-good times by up to 41 ps and the running switched-domain current by 1.0 to 1.2 %. A run at tt with
+   a 0.05 ns largest step and no combs (a copy of the deck without combs) gives 36.80 uA for that current
+   and 2.27 ns for power-good, against 36.41 uA and 2.24 ns with the combs and 36.04 uA and 2.20 ns without,
+   so the combs bring these figures closer. The PD currents of a few nA at tt and ss are averages of the CLK
+   edge currents over 200 ns and follow the time points: 4.73 nA at tt with the combs, 4.57 nA without and
+   3.58 nA with the 0.05 ns step. No row reads this bench.
+
+6.7 Front end as the phases start
+   Cause: the frontend bench stopped at ss_1v32_125c (565 ns) and ff_1v08_m40c (364 ns), 5.0 and 3.8 ns after a
+   CLK rise, where the RC tap starts PHI1 and the DAC drivers and bootstrap switches move (5.3). The 0.5 ns
+   largest step of the bench had stopped the tt run at 364 ns before. Fix: CLK is a PWL that repeats every
+   50 ns with a corner every 0.5 ns from 2.75 to 9.25 ns after each edge, as in 6.6. Both crossings then finish
+   and meet their rows. At the locked corners the bench reads the table below, in 119 / 136 / 114 CPU-s at
+   tt / ss / ff against 116 / 148 / 123 without the combs. sampling_cap rises by 0.8 % at tt and 1.3 % at ff,
+   because its charge integrals take the input current through PHI1, where the combs now place the time
+   points. Scratch copies of the deck without the combs and with a 0.1 ns largest step read 1.008 pF at tt and
+   0.911 pF at ff, so the figures with the combs are the closer ones.
+
+   The table compares the frontend bench at the locked corners without and with the combs (signoff sim,
+   schematic, 2026-12-21).
+
+   ==================== ================ ================ ================
+   Figure               tt_1v20_27c      ss_1v08_m40c     ff_1v32_125c
+   ==================== ================ ================ ================
+   sampling_cap before  0.9995 pF        1.0972 pF        0.9001 pF
+   sampling_cap after   1.0076 pF        1.0986 pF        0.9116 pF
+   input_switch before  0.000395 %       0.00723 %        0.000842 %
+   input_switch after   0.000397 %       0.00729 %        0.000842 %
+   DAC ratio before     1.0000           0.99987          0.9986
+   DAC ratio after      1.0000           0.99989          0.9986
+   ==================== ================ ================ ================
