@@ -106,7 +106,7 @@ which leaves the run without figures. The 70 runs took 160 CPU-min.
      - 9.62 uA, met
      - 12.49 uA, met
      - 7.76 uA, met
-     - stop at 5.18 us
+     - 13.54 uA, met
      - 10.23 uA, met
      - 11.60 uA, met
    * - startup
@@ -115,7 +115,7 @@ which leaves the run without figures. The 70 runs took 160 CPU-min.
      - 34
      - 36
      - 35
-     - 7
+     - 35
      - 28
      - 29
    * - frontend
@@ -125,8 +125,8 @@ which leaves the run without figures. The 70 runs took 160 CPU-min.
      - 0.899 pF, met
      - 1.092 pF, met
      - 0.904 pF, met
-     - stop at 565 ns
-     - stop at 364 ns
+     - 1.103 pF, met
+     - 0.911 pF, met
    * - frontend
      - input_switch (at most 0.01 %)
      - 0.00079 %, met
@@ -134,8 +134,8 @@ which leaves the run without figures. The 70 runs took 160 CPU-min.
      - 0.00032 %, met
      - 0.00099 %, met
      - 0.00173 %, met
-     - stop at 565 ns
-     - stop at 364 ns
+     - 0.00044 %, met
+     - 0.00057 %, met
    * - frontend
      - DAC2-to-DAC1 unit charge ratio
      - 0.99342
@@ -143,8 +143,8 @@ which leaves the run without figures. The 70 runs took 160 CPU-min.
      - 1.00010
      - 0.99959
      - 0.99961
-     - stop at 565 ns
-     - stop at 364 ns
+     - 0.9999
+     - 1.0001
    * - frontend
      - CPU time (s)
      - 110
@@ -152,8 +152,8 @@ which leaves the run without figures. The 70 runs took 160 CPU-min.
      - 152
      - 135
      - 155
-     - 130
-     - 49
+     - 147
+     - 151
    * - flash
      - decision time at 12.5 mV overdrive
      - 0.58 ns
@@ -311,29 +311,29 @@ which leaves the run without figures. The 70 runs took 160 CPU-min.
      - PD current from VDD, CLK running
      - 0.436 uA
      - 0.0357 uA
-     - stop at 457 ns
-     - stop at 640 ns
+     - 0.0065 uA
+     - 0.491 uA
      - 0.000844 uA
      - 0.041 uA
-     - stop at 589 ns
+     - 0.0035 uA
    * - power_ctl
      - release after PD falls
      - 55.1 ns
      - 55.4 ns
-     - stop at 457 ns
-     - stop at 640 ns
+     - 54.9 ns
+     - 54.9 ns
      - 55.4 ns
      - 55.1 ns
-     - stop at 589 ns
+     - 55.1 ns
    * - power_ctl
      - CPU time (s)
      - 86
      - 78
-     - 51
-     - 84
+     - 116
+     - 116
      - 86
      - 74
-     - 55
+     - 113
    * - wake
      - wake (at most 1 us)
      - 0.943 us, met
@@ -371,6 +371,12 @@ which leaves the run without figures. The 70 runs took 160 CPU-min.
      - 93
      - 81
 
+
+The start-up run at ss_1v08_m40c_rc_bcs, the frontend runs at ss_1v32_125c and ff_1v08_m40c and the power_ctl
+runs at ff_1v32_m40c, ff_1v32_125c_rc_wcs and ff_1v08_m40c stopped in ``make crossings``. They were run again, one
+at a time, with breakpoint combs in their benches (design notes 6.5 to 6.7), with ``signoff sim
+crossings/crossings.toml BENCH --corner C --samples 0`` (schematic, 2026-12-21), and their figures and CPU times
+replace the stops in the table. The other crossings of these three benches were not run again with the combs.
 
 Every row is met at every crossing where its bench ran, except vco_linearity, wake and pd_current. The idle bench
 was run again at ff_1v08_125c and ff_1v32_125c_rc_wcs after the power-down changes of the flash and the front

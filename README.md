@@ -95,8 +95,9 @@ under PD, but misses vco_linearity at tt and ff and keeps an f0 spread of -21 to
 
 The block benches were also run once at seven crossings of process, supply, temperature and passives outside
 the locked corners (section 2, `make crossings`). There vco_linearity and wake miss at some crossings
-(pd_current too before the power-down changes of R13, met at both of its crossings after them), the VCO's loop gain falls to 0.44 at ss, 1.08 V and 125 C, and 11 of the 70 runs stop with 'timestep
-too small'. Each case is listed in signoff/pending.
+(pd_current too before the power-down changes of R13, met at both of its crossings after them), the VCO's loop gain falls to 0.44 at ss, 1.08 V and 125 C, and 11 of the 70 runs stopped with 'timestep
+too small'. Breakpoint combs in the startup, frontend and power_ctl benches carry six of them through; five wake and
+vco runs still stop (design notes 6.3). Each open case is listed in signoff/pending.
 
 ## 2 Running
 
