@@ -653,3 +653,21 @@ crossings of the long runs, section 3. No block was changed after these runs.
    DAC ratio before     1.0000           0.99987          0.9986
    DAC ratio after      1.0000           0.99989          0.9986
    ==================== ================ ================ ================
+
+6.8 Sampler inputs at the VCO phase edges, open
+   Cause: scratch copies of the crossing decks that saved every node show the same last step before the stops of
+   the wake bench at ff_1v32_m40c and of the vco bench at ff_1v08_125c and ss_1v08_m40c_rc_bcs. One or more VCO
+   phases cross mid-rail, and the input inverter of a first-bank sampler flop (node Db of sg13g2_dfrbpq_1, in
+   xnow0 to xnow7) swings 0.34 to 0.8 V within one 0.25 ns step, 4.8 ns after a CLKS rise in the wake run and
+   11 ns after one in the vco run. In the vco run at ss_1v08_m40c_rc_bcs five phases rise together there, 178 ns
+   after PD falls, while the ring starts. Newton then fails and its retries do not recover (section 5). The
+   wake stops at ss_1v08_m40c_rc_bcs and ff_1v08_m40c were not traced. The phase edges are asynchronous to every
+   source of the benches, so a comb cannot put corners on them.
+   Attempt: a 0.1 ns largest step in place of 0.25 ns, in scratch copies of the decks. The wake run at
+   ff_1v32_m40c then finishes with 0.712 us (met) in 668 CPU-s. The vco runs at ff_1v08_125c and
+   ss_1v08_m40c_rc_bcs pass 600 ns without a stop (158 and 151 CPU-s), and the whole run at ff_1v08_125c finishes
+   in 916 CPU-s. vco_curve.py then finds only two input levels, because it splits the run where the input
+   moves by more than 0.5 mV from one point to the next, and the 5 ns input ramps move by 0.25 mV a point with
+   0.1 ns steps, so vco_linearity is not measured. Fix: none yet. A smaller step needs the vco script to take
+   its levels from the input schedule, and both benches to be run again at the locked corners within the
+   time-outs of the sign-off configuration (25 minutes for vco, 20 for wake).
