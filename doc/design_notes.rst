@@ -666,8 +666,11 @@ crossings of the long runs, section 3. No block was changed after these runs.
    Attempt: a 0.1 ns largest step in place of 0.25 ns, in scratch copies of the decks. The wake run at
    ff_1v32_m40c then finishes with 0.712 us (met) in 668 CPU-s. The vco runs at ff_1v08_125c and
    ss_1v08_m40c_rc_bcs pass 600 ns without a stop (158 and 151 CPU-s), and the whole run at ff_1v08_125c finishes
-   in 916 CPU-s. vco_curve.py then finds only two input levels, because it splits the run where the input
-   moves by more than 0.5 mV from one point to the next, and the 5 ns input ramps move by 0.25 mV a point with
-   0.1 ns steps, so vco_linearity is not measured. Fix: none yet. A smaller step needs the vco script to take
-   its levels from the input schedule, and both benches to be run again at the locked corners within the
-   time-outs of the sign-off configuration (25 minutes for vco, 20 for wake).
+   in 916 CPU-s. The wake bench with the 0.1 ns step, run with signoff sim, reads 0.577 us at ss_1v08_m40c
+   against 0.593 us with 0.25 ns (655 against 434 CPU-s) and 0.968 us at ff_1v32_125c as before (714 CPU-s),
+   and a copy at tt reads 0.832 us as before (715 CPU-s). The move of 2.7 % at ss is more than the bench may
+   change, so the step was not committed. vco_curve.py finds only two input levels in the vco run, because it
+   splits the run where the input moves by more than 0.5 mV from one point to the next, and the 5 ns input ramps
+   move by 0.25 mV a point with 0.1 ns steps, so vco_linearity is not measured. Fix: none yet. A smaller step
+   needs the vco script to take its levels from the input schedule, a wake figure at ss that does not depend on
+   the step, and runs within the time-outs of the sign-off configuration (25 minutes for vco, 20 for wake).
