@@ -19,13 +19,13 @@ NETLISTS   := $(patsubst cells/%.sch,build/netlists/%.spice,$(SCHEMATICS))
 RTL        := rtl/dither.sv rtl/dwa.sv rtl/mod_logic.sv
 LEVELS     := $(filter-out spice/digital%,$(wildcard spice/*.spice))
 
-.PHONY: all setup netlists logic test dc signoff ci overload pd-exit flash-mismatch power-ctl count clean
+.PHONY: all setup netlists logic layout layout-png test dc signoff ci overload pd-exit flash-mismatch power-ctl count clean
 
 # ------------------------------------------------------------------------------
 # Build
 # ------------------------------------------------------------------------------
 
-all: setup netlists logic
+all: setup netlists logic layout
 
 setup: build/.setup
 
@@ -52,6 +52,19 @@ build/logic/mod_logic.v: $(RTL) scripts/synth_logic.tcl build/logic/mos_area.lib
 
 build/logic/mod_logic.spice: build/logic/mod_logic.v scripts/netlist_to_spice.py
 	$(PYTHON) scripts/netlist_to_spice.py $< $(KIT_CELLS) $@
+
+# the drawn VCO core; Magic leaves EXTBlock out of its GDS, so it is added after
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+
+layout: build/layout/vco_core.gds
+
+build/layout/vco_core.gds: layout/vco_core.tcl scripts/gds_extblock.py
+	@mkdir -p $(@D)
+	cd $(@D) && LAYOUT_OUT=. magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/layout/vco_core.tcl < /dev/null > magic.log 2>&1
+	$(PYTHON) scripts/gds_extblock.py $@
+
+layout-png: build/layout/vco_core.gds
+	$(PYTHON) scripts/layout_png.py $< doc/vco_core_layout.png
 
 # the logic and sampler of the whole-modulator runs, for d_cosim
 build/logic/digital_events.vvp: $(RTL) rtl/sampler.sv spice/digital_events.sv

@@ -4,10 +4,31 @@ K {}
 V {}
 S {}
 E {}
-C {sg13g2_pr/rppd.sym} 0 0 0 0 {name=RREF w=0.5e-6 l=153e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
-T {R0 80 kOhm, I0 = (VREFP - VREFN)/R0, same width as RDEG} 40 -110 0 0 0.2 0.2 {}
-C {lab_pin.sym} 0 -30 0 0 {name=l1 lab=VREFP}
-C {lab_pin.sym} 0 30 0 0 {name=l2 lab=A}
+T {R0 80 kOhm, I0 = (VREFP - VREFN)/R0, same width as RDEG; drawn as eight segments interdigitated with RDEG, each shorter by one head (0.27 um), so the sum equals one 153 um body} 2400 -110 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 2400 0 0 0 {name=RREF1 w=0.5e-6 l=18.885e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 2400 -30 0 0 {name=lrref1a lab=VREFP}
+C {lab_pin.sym} 2400 30 0 0 {name=lrref1b lab=RA1}
+C {sg13g2_pr/rppd.sym} 2520 0 0 0 {name=RREF2 w=0.5e-6 l=18.885e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 2520 -30 0 0 {name=lrref2a lab=RA1}
+C {lab_pin.sym} 2520 30 0 0 {name=lrref2b lab=RA2}
+C {sg13g2_pr/rppd.sym} 2640 0 0 0 {name=RREF3 w=0.5e-6 l=18.885e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 2640 -30 0 0 {name=lrref3a lab=RA2}
+C {lab_pin.sym} 2640 30 0 0 {name=lrref3b lab=RA3}
+C {sg13g2_pr/rppd.sym} 2760 0 0 0 {name=RREF4 w=0.5e-6 l=18.885e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 2760 -30 0 0 {name=lrref4a lab=RA3}
+C {lab_pin.sym} 2760 30 0 0 {name=lrref4b lab=RA4}
+C {sg13g2_pr/rppd.sym} 2880 0 0 0 {name=RREF5 w=0.5e-6 l=18.885e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 2880 -30 0 0 {name=lrref5a lab=RA4}
+C {lab_pin.sym} 2880 30 0 0 {name=lrref5b lab=RA5}
+C {sg13g2_pr/rppd.sym} 3000 0 0 0 {name=RREF6 w=0.5e-6 l=18.885e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 3000 -30 0 0 {name=lrref6a lab=RA5}
+C {lab_pin.sym} 3000 30 0 0 {name=lrref6b lab=RA6}
+C {sg13g2_pr/rppd.sym} 3120 0 0 0 {name=RREF7 w=0.5e-6 l=18.885e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 3120 -30 0 0 {name=lrref7a lab=RA6}
+C {lab_pin.sym} 3120 30 0 0 {name=lrref7b lab=RA7}
+C {sg13g2_pr/rppd.sym} 3240 0 0 0 {name=RREF8 w=0.5e-6 l=18.885e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 3240 -30 0 0 {name=lrref8a lab=RA7}
+C {lab_pin.sym} 3240 30 0 0 {name=lrref8b lab=A}
 C {sg13g2_pr/sg13_lv_nmos.sym} 360 0 0 0 {name=MREF l=2u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 T {master of the I0 copies} 400 -110 0 0 0.2 0.2 {}
 C {lab_pin.sym} 380 -30 0 0 {name=l3 lab=A}
@@ -116,10 +137,13 @@ C {lab_pin.sym} 20 930 0 0 {name=l71 lab=VDD}
 C {lab_pin.sym} -20 960 0 0 {name=l72 lab=D2}
 C {lab_pin.sym} 20 990 0 0 {name=l73 lab=S2}
 C {lab_pin.sym} 20 960 0 0 {name=l74 lab=VDD}
-C {sg13g2_pr/rppd.sym} 360 960 0 0 {name=RDEG w=0.5e-6 l=40e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
-T {R 21 kOhm, Kv/f0 = 2 R0/(0.4 V n R), n of the followers near 1.3} 400 850 0 0 0.2 0.2 {}
-C {lab_pin.sym} 360 930 0 0 {name=l75 lab=S1}
-C {lab_pin.sym} 360 990 0 0 {name=l76 lab=S2}
+T {R 21 kOhm, Kv/f0 = 2 R0/(0.4 V n R), n of the followers near 1.3; two segments, the sum equals one 40 um body} 2400 850 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 2400 960 0 0 {name=RDEG1 w=0.5e-6 l=19.865e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 2400 930 0 0 {name=lrdeg1a lab=S1}
+C {lab_pin.sym} 2400 990 0 0 {name=lrdeg1b lab=RD1}
+C {sg13g2_pr/rppd.sym} 2520 960 0 0 {name=RDEG2 w=0.5e-6 l=19.865e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 2520 930 0 0 {name=lrdeg2a lab=RD1}
+C {lab_pin.sym} 2520 990 0 0 {name=lrdeg2b lab=S2}
 C {sg13g2_pr/sg13_lv_pmos.sym} 720 960 0 0 {name=M3P l=2u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 T {copy of M2P, iP into the ring master} 760 850 0 0 0.2 0.2 {}
 C {lab_pin.sym} 740 930 0 0 {name=l77 lab=VDD}
@@ -192,10 +216,13 @@ C {lab_pin.sym} 380 1570 0 0 {name=l121 lab=VDD}
 C {lab_pin.sym} 340 1600 0 0 {name=l122 lab=VLG}
 C {lab_pin.sym} 380 1630 0 0 {name=l123 lab=SR}
 C {lab_pin.sym} 380 1600 0 0 {name=l124 lab=VSS}
-C {sg13g2_pr/rppd.sym} 720 1600 0 0 {name=RS w=0.5e-6 l=36e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
-T {19 kOhm; raises the low clamps with the ring current, against the bow of the ring} 760 1490 0 0 0.2 0.2 {}
-C {lab_pin.sym} 720 1570 0 0 {name=l125 lab=SR}
-C {lab_pin.sym} 720 1630 0 0 {name=l126 lab=SL}
+T {19 kOhm; raises the low clamps with the ring current, against the bow of the ring; two segments, the sum equals one 36 um body} 2400 1490 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 2400 1600 0 0 {name=RS1 w=0.5e-6 l=17.865e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 2400 1570 0 0 {name=lrs1a lab=SR}
+C {lab_pin.sym} 2400 1630 0 0 {name=lrs1b lab=RS1}
+C {sg13g2_pr/rppd.sym} 2520 1600 0 0 {name=RS2 w=0.5e-6 l=17.865e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 2520 1570 0 0 {name=lrs2a lab=RS1}
+C {lab_pin.sym} 2520 1630 0 0 {name=lrs2b lab=SL}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1080 1600 0 0 {name=MRLS l=1.5u w=0.5u ng=1 m=2 model=sg13_lv_nmos spiceprefix=X}
 T {as MRHS} 1120 1490 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1100 1570 0 0 {name=l127 lab=SL}
@@ -280,10 +307,31 @@ C {sg13g2_pr/cap_cmim.sym} 1800 2240 0 0 {name=CF model=cap_cmim w=28.9e-6 l=28.
 T {holds VSC between packets; twice CA + CB, for a 100 ns time constant} 1840 2130 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1800 2210 0 0 {name=l179 lab=VSC}
 C {lab_pin.sym} 1800 2270 0 0 {name=l180 lab=VSS}
-C {sg13g2_pr/rppd.sym} 0 2560 0 0 {name=RF w=0.5e-6 l=192e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
-T {100 kOhm; with CF2 takes the packet ripple off the amplifier input} 40 2450 0 0 0.2 0.2 {}
-C {lab_pin.sym} 0 2530 0 0 {name=l181 lab=VSC}
-C {lab_pin.sym} 0 2590 0 0 {name=l182 lab=VSW}
+T {100 kOhm; with CF2 takes the packet ripple off the amplifier input; eight segments, the sum equals one 192 um body} 2400 2450 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 2400 2560 0 0 {name=RF1 w=0.5e-6 l=23.76e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 2400 2530 0 0 {name=lrf1a lab=VSC}
+C {lab_pin.sym} 2400 2590 0 0 {name=lrf1b lab=RF1}
+C {sg13g2_pr/rppd.sym} 2520 2560 0 0 {name=RF2 w=0.5e-6 l=23.76e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 2520 2530 0 0 {name=lrf2a lab=RF1}
+C {lab_pin.sym} 2520 2590 0 0 {name=lrf2b lab=RF2}
+C {sg13g2_pr/rppd.sym} 2640 2560 0 0 {name=RF3 w=0.5e-6 l=23.76e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 2640 2530 0 0 {name=lrf3a lab=RF2}
+C {lab_pin.sym} 2640 2590 0 0 {name=lrf3b lab=RF3}
+C {sg13g2_pr/rppd.sym} 2760 2560 0 0 {name=RF4 w=0.5e-6 l=23.76e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 2760 2530 0 0 {name=lrf4a lab=RF3}
+C {lab_pin.sym} 2760 2590 0 0 {name=lrf4b lab=RF4}
+C {sg13g2_pr/rppd.sym} 2880 2560 0 0 {name=RF5 w=0.5e-6 l=23.76e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 2880 2530 0 0 {name=lrf5a lab=RF4}
+C {lab_pin.sym} 2880 2590 0 0 {name=lrf5b lab=RF5}
+C {sg13g2_pr/rppd.sym} 3000 2560 0 0 {name=RF6 w=0.5e-6 l=23.76e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 3000 2530 0 0 {name=lrf6a lab=RF5}
+C {lab_pin.sym} 3000 2590 0 0 {name=lrf6b lab=RF6}
+C {sg13g2_pr/rppd.sym} 3120 2560 0 0 {name=RF7 w=0.5e-6 l=23.76e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 3120 2530 0 0 {name=lrf7a lab=RF6}
+C {lab_pin.sym} 3120 2590 0 0 {name=lrf7b lab=RF7}
+C {sg13g2_pr/rppd.sym} 3240 2560 0 0 {name=RF8 w=0.5e-6 l=23.76e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 3240 2530 0 0 {name=lrf8a lab=RF7}
+C {lab_pin.sym} 3240 2590 0 0 {name=lrf8b lab=VSW}
 C {sg13g2_pr/cap_cmim.sym} 360 2560 0 0 {name=CF2 model=cap_cmim w=18.3e-6 l=18.3e-6 m=1 spiceprefix=X}
 T {filter cap; a MOS gate would leak into VSW} 400 2450 0 0 0.2 0.2 {}
 C {lab_pin.sym} 360 2530 0 0 {name=l183 lab=VSW}

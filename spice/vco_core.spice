@@ -17,32 +17,4 @@ xs5 O4P O4N O5P O5N PH5 PBR NBR VHG VLG PDB SK VDD VSS vco_stage
 xs6 O5P O5N O6P O6N PH6 PBR NBR VHG VLG PDB SK VDD VSS vco_stage
 xs7 O6P O6N O7P O7N PH7 PBR NBR VHG VLG PDB SK VDD VSS vco_stage
 
-* estimated wire loads: ring links, the crossing back over the row, phase lines to the sampler, clock lines
-xw0p O0P VSS cparasitic c=3f
-xw0n O0N VSS cparasitic c=3f
-xw1p O1P VSS cparasitic c=3f
-xw1n O1N VSS cparasitic c=3f
-xw2p O2P VSS cparasitic c=3f
-xw2n O2N VSS cparasitic c=3f
-xw3p O3P VSS cparasitic c=3f
-xw3n O3N VSS cparasitic c=3f
-xw4p O4P VSS cparasitic c=3f
-xw4n O4N VSS cparasitic c=3f
-xw5p O5P VSS cparasitic c=3f
-xw5n O5N VSS cparasitic c=3f
-xw6p O6P VSS cparasitic c=3f
-xw6n O6N VSS cparasitic c=3f
-xw7p O7P VSS cparasitic c=10f
-xw7n O7N VSS cparasitic c=10f
-xwh0 PH0 VSS cparasitic c=15f
-xwh1 PH1 VSS cparasitic c=15f
-xwh2 PH2 VSS cparasitic c=15f
-xwh3 PH3 VSS cparasitic c=15f
-xwh4 PH4 VSS cparasitic c=15f
-xwh5 PH5 VSS cparasitic c=15f
-xwh6 PH6 VSS cparasitic c=15f
-xwh7 PH7 VSS cparasitic c=15f
-xwc1 PHI1 VSS cparasitic c=10f
-xwc2 PHI2 VSS cparasitic c=10f
-
 .ends vco_core
