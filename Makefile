@@ -60,6 +60,7 @@ layout: build/layout/vco_core.gds
 
 build/layout/vco_core.gds: layout/vco_core.tcl scripts/gds_extblock.py
 	@mkdir -p $(@D)
+	rm -f $(@D)/*.mag $@
 	cd $(@D) && LAYOUT_OUT=. magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/layout/vco_core.tcl < /dev/null > magic.log 2>&1
 	$(PYTHON) scripts/gds_extblock.py $@
 
