@@ -5,6 +5,9 @@
 set out $env(LAYOUT_OUT)
 set devcount 0
 
+# nets between the V-to-I transistors and their resistors and caps, in the order they cross
+set refnets {VSS VREFP A S1 S2 SR SL VSC VSW TA TB}
+
 # ------------------------------------------------------------------------------
 # Grid, pitches and layers
 # ------------------------------------------------------------------------------
@@ -246,7 +249,7 @@ proc assign {chan} {
 # stack from the bottom: {rail NET} {chan NAME} {row NAME} {space H} {well on|off}
 proc stackup {width order} {
     global rowinfo dev track tracks pitch chanbase railat wells
-    global cellpins
+    global cellpins mintracks
     set y 0.0
     set wells {}
     set wellstart {}
@@ -263,7 +266,6 @@ proc stackup {width order} {
             }
             chan {
                 assign $name
-                global mintracks
                 if {[info exists mintracks($name)] && $mintracks($name) > $tracks($name)} {
                     set tracks($name) $mintracks($name)
                 }
@@ -338,6 +340,12 @@ proc cell_draw {name width top} {
                 lappend ys $top
             } elseif {$p eq "edge:bottom"} {
                 lappend ys 0
+            } elseif {[regexp {^edge:(left|right)@(\d+)$} $p -> side index]} {
+                global sidebase
+                set y [expr {$sidebase + $index * 0.5}]
+                lappend ys $y
+                via 2 $x $y
+                hwire metal3 $y $x [expr {$side eq "left" ? 0 : $width}]
             } else {
                 lassign [split $p /] chan alias
                 if {$alias eq ""} { set alias $net }
@@ -361,12 +369,12 @@ proc cap_pins {inst w l x chan top bottom} {
     lappend cellpins($chan) [list $top $xi cap {}] [list $bottom $xc cap {}]
 }
 
-proc cap_draw {inst} {
+proc cap_draw {inst {hang 0}} {
     global dev capinfo
     lassign $capinfo($inst) chan top bottom xi xc
     set yt [tracky $chan $top]
     set yb [tracky $chan $bottom]
-    set y [expr {$yt - 1.8}]
+    set y [expr {$hang ? $yt + 1.8 - $dev($inst,h) : $yt - 1.8}]
     put $inst $dev($inst,x) $y
     stack $xc $yb 3 5
     stack $xi $yt 3 5
@@ -596,7 +604,7 @@ proc segment {inst index l nodes} {
 }
 
 proc vtoi_cell {name} {
-    global margin linkstep cellpins cellbox cellw vtoipins
+    global margin linkstep cellpins cellbox cellw vtoipins refnets
     cell_begin $name
     set n sg13_lv_nmos
     set p sg13_lv_pmos
@@ -653,6 +661,73 @@ proc vtoi_cell {name} {
         [mos MO3 $p 0.3 0.13 PBR PDB VDD] [mos MO6 $p 0.3 0.13 PR PDB VDD] \
     ]]
 
+    set exits {
+        VINP bottom VINN bottom VREFP bottom VREFN bottom PB bottom PD bottom PHI1 bottom PHI2 bottom
+        PBR top NBR top VHG top VLG top PDB top SK top KICK top VDD top
+    }
+
+    set nend [row N n NG NS $margin $nrow 0.4]
+    set pend [row P p PS PG $margin $prow 0.3]
+    set where [channels [list n $nrow p $prow]]
+
+    # a column in the link zone for every net found in two places; the nets of the
+    # reference cell leave on the right, at the height of the NMOS row
+    set xl [expr {max($nend, $pend) + 0.8}]
+    foreach net [lsort [dict keys $where]] {
+        set places [dict get $where $net]
+        if {[dict exists $exits $net] && $net ne "VDD"} { lappend places edge:[dict get $exits $net] }
+        if {$net eq "VSS"} { lappend places rail:VSS }
+        if {$net eq "VDD"} { lappend places rail:VDD edge:top }
+        set side [lsearch $refnets $net]
+        if {$side >= 0} { lappend places edge:right@$side }
+        if {[llength $places] < 2} continue
+        link $net $xl $places
+        set vtoipins($net) $xl
+        set xl [expr {$xl + $linkstep}]
+    }
+    set width [expr {$xl + 0.4}]
+
+    set top [stackup $width {
+        {rail VSS} {chan NG} {row N} {chan NS} {well on} {chan PS} {row P} {chan PG} {space 1.0} {rail VDD}
+        {well off}
+    }]
+    global sidebase rowinfo dev
+    set sidebase [expr {$dev([lindex $rowinfo(N,insts) 0],y) + 0.5}]
+    set vtoipins(side) $sidebase
+    cell_draw $name $width $top
+    select top cell
+    set cellbox($name) [box values]
+    set cellw($name) $width
+    set vtoipins(top) $top
+    return $width
+}
+
+# channels of every net, from a cell's device tables
+proc channels {tables} {
+    set where {}
+    foreach {kind items} $tables {
+        foreach item $items {
+            if {[lindex $item 0] eq "gap"} continue
+            foreach {term net} [lindex $item 3] {
+                set up [expr {[side $kind $term] eq "up"}]
+                switch $kind {
+                    n   { set chan [expr {$up ? "NS" : "NG"}] }
+                    p   { set chan [expr {$up ? "PG" : "PS"}] }
+                    res { set chan [expr {$up ? "RT" : "RB"}] }
+                }
+                if {![dict exists $where $net] || $chan ni [dict get $where $net]} { dict lappend where $net $chan }
+            }
+        }
+    }
+    return $where
+}
+
+# Resistors and the swing reference caps, beside the transistors. Their nets
+# enter on the left, each at the height given by its place in refnets.
+proc ref_cell {name} {
+    global margin linkstep cellbox cellw refnets refpins sidebase dev rowinfo
+    cell_begin $name
+
     # R0 and RDEG interdigitated, same width and near-equal segments, dummies at the ends
     set r0 [list VREFP RA1 RA2 RA3 RA4 RA5 RA6 RA7 A]
     set rd [list S1 RD1 S2]
@@ -673,59 +748,43 @@ proc vtoi_cell {name} {
     ]
     for {set k 0} {$k < 8} {incr k} { lappend rrow [segment RF $k 23.76 $rf] }
 
-    set nend [row N n NG NS $margin $nrow 0.4]
-    set pend [row P p PS PG $margin $prow 0.3]
-    set rend [row R res RB RT $margin $rrow 0.6]
+    set caps {CA 15.0 TA CB 15.0 TB CF 28.9 VSC CF2 18.3 VSW}
+    set where [channels [list res $rrow]]
+    foreach {inst size top} $caps {
+        foreach net [list $top VSS] {
+            if {![dict exists $where $net] || "RT" ni [dict get $where $net]} { dict lappend where $net RT }
+        }
+    }
 
-    # swing reference caps over the resistor channel
+    set xl 0.4
+    foreach net $refnets {
+        link $net $xl [concat [dict get $where $net] edge:left@[lsearch $refnets $net]]
+        set xl [expr {$xl + $linkstep}]
+    }
+    set rend [row R res RB RT [expr {$xl + 1.0}] $rrow 0.6]
+
+    # caps hang from the upper channel, beside the resistors
     set x [expr {$rend + 3.0}]
-    foreach {inst size top} {CA 15.0 TA CB 15.0 TB CF 28.9 VSC CF2 18.3 VSW} {
+    foreach {inst size top} $caps {
         cap_pins $inst $size $size $x RT $top VSS
         set x [expr {$x + $size + 1.2 + 3.0}]
     }
-    set cend $x
-    fixed RT 0 TA  1e9 -1e9
-    fixed RT 1 TB  1e9 -1e9
-    fixed RT 2 VSC 1e9 -1e9
-    fixed RT 3 VSW 1e9 -1e9
-    fixed RT 4 VSS 1e9 -1e9
+    fixed RT 0 VSS 1e9 -1e9
+    fixed RT 1 TA  1e9 -1e9
+    fixed RT 2 TB  1e9 -1e9
+    fixed RT 3 VSC 1e9 -1e9
+    fixed RT 4 VSW 1e9 -1e9
+    set width [expr {$x - 2.0}]
 
-    # every net found in two channels gets a column in the link zone
-    set xl [expr {max($nend, $pend, $rend, $cend) + 0.8}]
-    set exits {
-        VINP bottom VINN bottom VREFP bottom VREFN bottom PB bottom PD bottom PHI1 bottom PHI2 bottom
-        PBR top NBR top VHG top VLG top PDB top SK top KICK top VDD top
-    }
-    array set where {}
-    foreach chan {NG NS PS PG RB RT} {
-        foreach pin $cellpins($chan) {
-            set net [lindex $pin 0]
-            if {![info exists where($net)] || [lsearch $where($net) $chan] < 0} { lappend where($net) $chan }
-        }
-    }
-    set columns {}
-    foreach net [lsort [array names where]] {
-        set places $where($net)
-        if {[dict exists $exits $net] && $net ne "VDD"} { lappend places edge:[dict get $exits $net] }
-        if {$net eq "VSS"} { lappend places rail:VSS }
-        if {$net eq "VDD"} { lappend places rail:VDD edge:top }
-        if {[llength $places] < 2} continue
-        link $net $xl $places
-        set vtoipins($net) $xl
-        set xl [expr {$xl + $linkstep}]
-    }
-    set width [expr {$xl + 0.4}]
-
-    set top [stackup $width {
-        {rail VSS} {chan NG} {row N} {chan NS} {well on} {chan PS} {row P} {chan PG} {space 1.0} {rail VDD}
-        {well off} {chan RB} {row R} {space 2.0} {chan RT} {space 32.0}
-    }]
-    foreach inst {CA CB CF CF2} { cap_draw $inst }
+    set top [stackup $width {{space 0.5} {chan RB} {row R} {chan RT} {space 2.0}}]
+    foreach {inst size net} $caps { cap_draw $inst 1 }
+    set sidebase [expr {$dev([lindex $rowinfo(R,insts) 0],y) + 1.0}]
+    set refpins(side) $sidebase
     cell_draw $name $width $top
     select top cell
     set cellbox($name) [box values]
     set cellw($name) $width
-    set vtoipins(top) $top
+    set refpins(top) $top
     return $width
 }
 
@@ -748,21 +807,29 @@ proc guard {x1 y1 x2 y2} {
 }
 
 proc core {} {
-    global vtoipins ringinfo curcell cellw
+    global vtoipins refpins ringinfo curcell cellw refnets
     load vco_core
     set curcell vco_core
 
-    # V-to-I placement; its exits are found from its own link columns
+    # V-to-I placement, its resistors and caps to the right at the height of their nets
     set xv 2.0
     set yv 0.0
     place_cell vco_vtoi xvi $xv $yv
-    set vtop [expr {$yv + $vtoipins(top)}]
     set vright [expr {$xv + $cellw(vco_vtoi)}]
-    guard [expr {$xv - 1.6}] [expr {$yv - 1.6}] [expr {$vright + 1.6}] [expr {$vtop + 1.6}]
-    rect metal1 $xv [expr {$yv - 1.0}] [expr {$xv + 0.3}] [expr {$yv + 0.7}]
+    set xr [expr {$vright + 1.0}]
+    set yr [expr {$yv + $vtoipins(side) - $refpins(side)}]
+    place_cell vco_ref xref $xr $yr
+    for {set i 0} {$i < [llength $refnets]} {incr i} {
+        hwire metal3 [expr {$yv + $vtoipins(side) + $i * 0.5}] $vright $xr
+    }
+    set vtop [expr {$yv + $vtoipins(top)}]
+    set gtop [expr {max($vtop, $yr + $refpins(top)) + 1.6}]
+    set gbottom [expr {min($yv, $yr) - 1.6}]
+    guard [expr {$xv - 1.6}] $gbottom [expr {$xr + $cellw(vco_ref) + 1.6}] $gtop
+    rect metal1 $xv [expr {$gbottom + 0.6}] [expr {$xv + 0.3}] [expr {$yv + 0.7}]
 
     set nets {NBR VLG SK PBR VHG PDB KICK VDD}
-    set ybus [expr {$vtop + 2.6}]
+    set ybus [expr {$gtop + 1.0}]
     set y0 [expr {$ybus + [llength $nets] * 0.6 + 1.6}]
     ring 0 $y0
 
@@ -782,16 +849,16 @@ proc core {} {
     }
 
     # ring ground to the guard ring
-    rect metal1 [expr {$xv - 1.6}] [expr {$vtop + 1.0}] [expr {$xv - 1.0}] [expr {$y0 + 0.7}]
+    rect metal1 [expr {$xv - 1.6}] [expr {$gtop - 0.6}] [expr {$xv - 1.0}] [expr {$y0 + 0.7}]
     rect metal1 [expr {$xv - 1.6}] [expr {$y0 + 0.1}] [expr {$xv + 0.3}] [expr {$y0 + 0.7}]
 
     # ports
     foreach net {VINP VINN VREFP VREFN PB PD PHI1 PHI2} {
         set x [expr {$xv + $vtoipins($net)}]
-        vwire metal2 $x [expr {$yv - 2.4}] [expr {$yv + 0.1}]
-        tag $net metal2 $x [expr {$yv - 2.3}]
+        vwire metal2 $x [expr {$gbottom - 0.8}] [expr {$yv + 0.1}]
+        tag $net metal2 $x [expr {$gbottom - 0.7}]
     }
-    tag VSS metal1 [expr {$xv - 1.3}] [expr {$yv - 1.3}]
+    tag VSS metal1 [expr {$xv - 1.3}] [expr {$gbottom + 0.3}]
     tag VDD metal1 0.5 [expr {$ringinfo(top) - 0.7}]
 }
 
@@ -801,6 +868,7 @@ proc core {} {
 
 stage_cell vco_stage 0
 stage_cell vco_dummy 1
+ref_cell vco_ref
 vtoi_cell vco_vtoi
 core
 load vco_core
