@@ -8,6 +8,9 @@ set devcount 0
 # nets between the V-to-I transistors and their resistors and caps, in the order they cross
 set refnets {VSS VREFP A S1 S2 SR SL VSC VSW TA TB}
 
+# width of the ring's bias entry, left of the first stage
+set entry 5.6
+
 # ------------------------------------------------------------------------------
 # Grid, pitches and layers
 # ------------------------------------------------------------------------------
@@ -28,13 +31,18 @@ proc rect {layer x1 y1 x2 y2} {
     paint $layer
 }
 
-# Metal4 pads are wider than the others to meet its minimum area (M4.d).
+# Metal3 pads keep to the track's height, so that two pads on one track leave no
+# notch (M3.b); Metal4 pads are wider to meet its minimum area (M4.d).
 proc via {n x y} {
     global level cut
     set m [expr {$n + 1}]
     foreach k [list $n $m] {
-        set h [expr {$k == 4 ? 0.25 : 0.15}]
-        rect $level($k) [expr {$x - $h}] [expr {$y - 0.15}] [expr {$x + $h}] [expr {$y + 0.15}]
+        switch $k {
+            3       { lassign {0.2 0.12} h v }
+            4       { lassign {0.25 0.15} h v }
+            default { lassign {0.15 0.15} h v }
+        }
+        rect $level($k) [expr {$x - $h}] [expr {$y - $v}] [expr {$x + $h}] [expr {$y + $v}]
     }
     rect $cut($n)   [expr {$x - 0.1}]  [expr {$y - 0.1}]  [expr {$x + 0.1}]  [expr {$y + 0.1}]
 }
@@ -401,11 +409,11 @@ proc stage_cell {name dummy} {
         {MT4  sg13_lv_nmos {w 0.5 l 1.5}  {D T G NBR S SK}}
         {MB   sg13_lv_nmos {w 4 l 0.13}   {D OP G IN S T}}
         {MCB  sg13_lv_nmos {w 4 l 0.18}   {D VDD G VLG S OP}}
-        {MR2  sg13_lv_nmos {w 1 l 0.18}   {D VDD G ON S R}}
-        {MR1  sg13_lv_nmos {w 1 l 0.18}   {D X G OP S R}}
         {MRT  sg13_lv_nmos {w 0.5 l 1.5}  {D R G NBR S SK}}
         {MSK  sg13_lv_nmos {w 1.3 l 1}    {D Y G NBR S SK}}
         {MNH  sg13_lv_nmos {w 0.15 l 0.13} {D PH G Y S VSS}}
+        {MR2  sg13_lv_nmos {w 1 l 0.18}   {D VDD G ON S R}}
+        {MR1  sg13_lv_nmos {w 1 l 0.18}   {D X G OP S R}}
     }
     set p {
         {MHA  sg13_lv_pmos {w 4 l 0.18}   {D ON G VHG S VSS}}
@@ -443,14 +451,14 @@ proc stage_cell {name dummy} {
     }
 
     if {$dummy} {
-        cap_pins CS 5.37 5.37 2.0 PG VDD VDD
+        cap_pins CS 3.9 3.9 [expr {$col(OP) - 7.6}] PG VDD VDD
         link VSS $col(VSS) {NG NS rail:VSS}
         link VDD $col(VDD) {PS PG rail:VDD}
     } else {
-        cap_pins CS 5.37 5.37 2.0 PG OP ON
-        fixed NG 0 IP  0.15 8
+        cap_pins CS 3.9 3.9 [expr {$col(OP) - 7.6}] PG OP ON
+        fixed NG 0 IP  0.15 -1e9
         fixed NG 0 OP> $col(OP) [expr {$width - 0.15}]
-        fixed NG 1 IN  0.15 8
+        fixed NG 1 IN  0.15 -1e9
         fixed NG 1 ON> $col(ON) [expr {$width - 0.15}]
         fixed PG 0 ON  1e9 -1e9
         fixed PG 1 OP  1e9 -1e9
@@ -506,9 +514,8 @@ proc place_cell {cell inst x y} {
 }
 
 proc ring {x0 y0} {
-    global stagew stagepins ringinfo cellw
+    global stagew stagepins ringinfo cellw entry
     set dummyw $cellw(vco_dummy)
-    set entry 5.6
     set xs0 [expr {$x0 + $dummyw + $entry}]
     place_cell vco_dummy DL $x0 $y0
     for {set k 0} {$k < 8} {incr k} {
@@ -609,8 +616,10 @@ proc vtoi_cell {name} {
     set n sg13_lv_nmos
     set p sg13_lv_pmos
 
-    # input pair ABBA between dummies, then the I0 copies around their master
+    # the ring's kick next to the left link zone, the input pair ABBA between
+    # dummies, then the I0 copies around their master
     set nrow [list \
+        [mos MKICK $n 0.25 4.5 KICK NBR SK] \
         [mos DN1 $n 10 2 VSS VSS VSS] \
         [mos M1P_A $n 10 2 D1 VINP S1] [mos M1N_A $n 10 2 D2 VINN S2] \
         [mos M1N_B $n 10 2 D2 VINN S2] [mos M1P_B $n 10 2 D1 VINP S1] \
@@ -626,7 +635,6 @@ proc vtoi_cell {name} {
     set nrow [concat $nrow $nbr [list \
         [mos MRHS1 $n 0.5 1.5 VHG NBR SK] [mos MRHS2 $n 0.5 1.5 VHG NBR SK] \
         [mos MRLS1 $n 0.5 1.5 SL NBR SK] [mos MRLS2 $n 0.5 1.5 SL NBR SK] \
-        [mos MKICK $n 0.25 4.5 KICK NBR SK] \
         [mos MRL $n 4 0.18 VDD VLG SR] \
         [mos MEL1 $n 1 1 EA EA SK] [mos MEL2 $n 1 1 VLG EA SK] \
         [mos MCL $n 2 2 VSS VLG VSS] \
@@ -666,13 +674,8 @@ proc vtoi_cell {name} {
         PBR top NBR top VHG top VLG top PDB top SK top KICK top VDD top
     }
 
-    set nend [row N n NG NS $margin $nrow 0.4]
-    set pend [row P p PS PG $margin $prow 0.3]
     set where [channels [list n $nrow p $prow]]
-
-    # a column in the link zone for every net found in two places; the nets of the
-    # reference cell leave on the right, at the height of the NMOS row
-    set xl [expr {max($nend, $pend) + 0.8}]
+    set linked {}
     foreach net [lsort [dict keys $where]] {
         set places [dict get $where $net]
         if {[dict exists $exits $net] && $net ne "VDD"} { lappend places edge:[dict get $exits $net] }
@@ -680,7 +683,25 @@ proc vtoi_cell {name} {
         if {$net eq "VDD"} { lappend places rail:VDD edge:top }
         set side [lsearch $refnets $net]
         if {$side >= 0} { lappend places edge:right@$side }
-        if {[llength $places] < 2} continue
+        if {[llength $places] > 1} { lappend linked $net $places }
+    }
+
+    # Two link zones: the nets of the resistors and caps join on the right, where
+    # they leave at the height of the NMOS row; every other net joins on the left,
+    # below the ring's entry, and leaves from there.
+    set xl 0.4
+    foreach {net places} $linked {
+        if {$net in $refnets} continue
+        link $net $xl $places
+        set vtoipins($net) $xl
+        set xl [expr {$xl + $linkstep}]
+    }
+    set x0 [expr {$xl + 1.0}]
+    set nend [row N n NG NS $x0 $nrow 0.4]
+    set pend [row P p PS PG $x0 $prow 0.3]
+    set xl [expr {max($nend, $pend) + 0.8}]
+    foreach {net places} $linked {
+        if {$net ni $refnets} continue
         link $net $xl $places
         set vtoipins($net) $xl
         set xl [expr {$xl + $linkstep}]
@@ -811,8 +832,13 @@ proc core {} {
     load vco_core
     set curcell vco_core
 
-    # V-to-I placement, its resistors and caps to the right at the height of their nets
-    set xv 2.0
+    # V-to-I placement: its exits end 1 um left of the ring's bias entry; its
+    # resistors and caps sit to the right, at the height of their nets
+    global entry
+    set nets {NBR VLG SK PBR VHG PDB KICK VDD}
+    set last 0.0
+    foreach net $nets { set last [expr {max($last, $vtoipins($net))}] }
+    set xv [expr {$cellw(vco_dummy) + $entry - 4.1 - 1.0 - $last}]
     set yv 0.0
     place_cell vco_vtoi xvi $xv $yv
     set vright [expr {$xv + $cellw(vco_vtoi)}]
@@ -828,7 +854,6 @@ proc core {} {
     guard [expr {$xv - 1.6}] $gbottom [expr {$xr + $cellw(vco_ref) + 1.6}] $gtop
     rect metal1 $xv [expr {$gbottom + 0.6}] [expr {$xv + 0.3}] [expr {$yv + 0.7}]
 
-    set nets {NBR VLG SK PBR VHG PDB KICK VDD}
     set ybus [expr {$gtop + 1.0}]
     set y0 [expr {$ybus + [llength $nets] * 0.6 + 1.6}]
     ring 0 $y0
