@@ -76,6 +76,10 @@ xload7   load7    code7  vdd 0 sg13g2_inv_1
 * the OSDI models have no voltage limiting, and a flop's inner nodes snapping within a 0.5 or 1 ns step
 * ran Newton away to NaN ('timestep too small' at node vdd).
 .option klu reltol=1e-3
+
+* The run starts under PD, where the core's footer node SK floats. On the extracted core at ss and -40 C the
+* operating point found no solution from the default start without this guess.
+.nodeset v(xvco.sk)=0
 .control
 set num_threads=1
 set wr_singlescale

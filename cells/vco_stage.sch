@@ -58,8 +58,8 @@ C {lab_pin.sym} 740 290 0 0 {name=l33 lab=VDD}
 C {lab_pin.sym} 700 320 0 0 {name=l34 lab=VLG}
 C {lab_pin.sym} 740 350 0 0 {name=l35 lab=OP}
 C {lab_pin.sym} 740 320 0 0 {name=l36 lab=VSS}
-C {sg13g2_pr/cap_cmim.sym} 1080 320 0 0 {name=CS model=cap_cmim w=3.9e-6 l=3.9e-6 m=1 spiceprefix=X}
-T {sets f0 against CA and CB; across the outputs, so it counts twice; 26 fF, since the drawn ring adds 30 to 45 fF of wiring a node} 1120 210 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1080 320 0 0 {name=CS model=cap_cmim w=5.37e-6 l=5.37e-6 m=1 spiceprefix=X}
+T {sets f0 against CA and CB; across the outputs, so it counts twice} 1120 210 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1080 290 0 0 {name=l37 lab=OP}
 C {lab_pin.sym} 1080 350 0 0 {name=l38 lab=ON}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1440 320 0 0 {name=MR1 l=0.18u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}

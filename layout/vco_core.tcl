@@ -451,11 +451,11 @@ proc stage_cell {name dummy} {
     }
 
     if {$dummy} {
-        cap_pins CS 3.9 3.9 [expr {$col(OP) - 7.6}] PG VDD VDD
+        cap_pins CS 5.37 5.37 [expr {$col(OP) - 7.6}] PG VDD VDD
         link VSS $col(VSS) {NG NS rail:VSS}
         link VDD $col(VDD) {PS PG rail:VDD}
     } else {
-        cap_pins CS 3.9 3.9 [expr {$col(OP) - 7.6}] PG OP ON
+        cap_pins CS 5.37 5.37 [expr {$col(OP) - 7.6}] PG OP ON
         fixed NG 0 IP  0.15 -1e9
         fixed NG 0 OP> $col(OP) [expr {$width - 0.15}]
         fixed NG 1 IN  0.15 -1e9
