@@ -17,7 +17,6 @@ set entry 5.6
 
 set pitch    0.5
 set trackw   0.24
-set strapw   0.2
 set linkstep 0.6
 set margin   0.6
 
@@ -72,7 +71,8 @@ proc tag {name layer x y} {
 # Devices from the kit's generators
 # ------------------------------------------------------------------------------
 
-# Each device is made at the origin, measured, and moved into its row later.
+# Each device is made at its own spot below the cell, measured, and moved into
+# its row later, since Magic refuses a cell placed exactly on a copy of itself.
 proc device {inst type params} {
     global dev curcell devcount
     incr devcount
@@ -110,20 +110,17 @@ proc put {inst x y} {
 
 # Terminals leave their device on a metal2 strap, up or down to the channel next
 # to the row, and land on their net's track there. Nets that appear in more than
-# one channel are joined by metal2 columns in the link zone right of the rows.
+# one channel are joined by metal2 columns in a link zone beside the rows.
 
 proc cell_begin {name} {
-    global cellpins cellitems links rows chans dev stubs edges exits curcell track tracks
+    global cellpins links stubs edges curcell track tracks
     load $name
     set curcell $name
-    foreach v {cellpins cellitems links rows chans stubs edges exits track tracks} { catch {unset $v} }
+    foreach v {cellpins links stubs edges track tracks} { catch {unset $v} }
     array set cellpins {}
     set links {}
-    set rows {}
-    set chans {}
     set stubs {}
     set edges {}
-    set exits {}
 }
 
 # direction of each terminal per row kind
@@ -137,9 +134,7 @@ proc side {kind term} {
 
 # items: {inst type params {term net ...}} or {gap width}
 proc row {name kind below above x0 items {gap 0.4}} {
-    global dev rowinfo rows cellpins
-    lappend rows $name
-    set rowinfo($name,kind) $kind
+    global dev rowinfo cellpins
     set rowinfo($name,insts) {}
     set rowinfo($name,h) 0
     set x $x0
@@ -173,9 +168,7 @@ proc row {name kind below above x0 items {gap 0.4}} {
         }
         set x [expr {$x + $dev($inst,w) + $gap}]
     }
-    set rowinfo($name,x1) $x0
-    set rowinfo($name,x2) [expr {$x - $gap}]
-    return $rowinfo($name,x2)
+    return [expr {$x - $gap}]
 }
 
 # a metal2 column joining a net's tracks in several channels (or a rail)
@@ -257,7 +250,7 @@ proc assign {chan} {
 # stack from the bottom: {rail NET} {chan NAME} {row NAME} {space H} {well on|off}
 proc stackup {width order} {
     global rowinfo dev track tracks pitch chanbase railat wells
-    global cellpins mintracks
+    global mintracks
     set y 0.0
     set wells {}
     set wellstart {}
@@ -398,8 +391,6 @@ proc cap_draw {inst {hang 0}} {
 proc stage_cell {name dummy} {
     global rowinfo margin linkstep track stagew stagepins dev
     cell_begin $name
-    set nmos sg13_lv_nmos
-    set pmos sg13_lv_pmos
     set n {
         {MCA  sg13_lv_nmos {w 4 l 0.18}   {D VDD G VLG S ON}}
         {MA   sg13_lv_nmos {w 4 l 0.13}   {D ON G IP S T}}
@@ -434,10 +425,8 @@ proc stage_cell {name dummy} {
 
     # dummies keep every terminal on the rail of their own well
     if {$dummy} {
-        set n [lmap d $n { lassign $d i t s m; list $i $t $s [lmap {k v} $m { list $k VSS }] }]
-        set p [lmap d $p { lassign $d i t s m; list $i $t $s [lmap {k v} $m { list $k VDD }] }]
-        set n [lmap d $n { lassign $d i t s m; list $i $t $s [join $m] }]
-        set p [lmap d $p { lassign $d i t s m; list $i $t $s [join $m] }]
+        set n [lmap d $n { lassign $d i t s m; list $i $t $s [concat {*}[lmap {k v} $m { list $k VSS }]] }]
+        set p [lmap d $p { lassign $d i t s m; list $i $t $s [concat {*}[lmap {k v} $m { list $k VDD }]] }]
     }
 
     set nend [row N n NG NS $margin $n 0.4]
