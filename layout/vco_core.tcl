@@ -605,10 +605,8 @@ proc vtoi_cell {name} {
     set n sg13_lv_nmos
     set p sg13_lv_pmos
 
-    # the ring's kick next to the left link zone, the input pair ABBA between
-    # dummies, then the I0 copies around their master
+    # input pair ABBA between dummies, then the I0 copies around their master
     set nrow [list \
-        [mos MKICK $n 0.25 4.5 KICK NBR SK] \
         [mos DN1 $n 10 2 VSS VSS VSS] \
         [mos M1P_A $n 10 2 D1 VINP S1] [mos M1N_A $n 10 2 D2 VINN S2] \
         [mos M1N_B $n 10 2 D2 VINN S2] [mos M1P_B $n 10 2 D1 VINP S1] \
@@ -624,6 +622,7 @@ proc vtoi_cell {name} {
     set nrow [concat $nrow $nbr [list \
         [mos MRHS1 $n 0.5 1.5 VHG NBR SK] [mos MRHS2 $n 0.5 1.5 VHG NBR SK] \
         [mos MRLS1 $n 0.5 1.5 SL NBR SK] [mos MRLS2 $n 0.5 1.5 SL NBR SK] \
+        [mos MKICK $n 0.25 4.5 KICK NBR SK] \
         [mos MRL $n 4 0.18 VDD VLG SR] \
         [mos MEL1 $n 1 1 EA EA SK] [mos MEL2 $n 1 1 VLG EA SK] \
         [mos MCL $n 2 2 VSS VLG VSS] \
@@ -663,8 +662,13 @@ proc vtoi_cell {name} {
         PBR top NBR top VHG top VLG top PDB top SK top KICK top VDD top
     }
 
+    set nend [row N n NG NS $margin $nrow 0.4]
+    set pend [row P p PS PG $margin $prow 0.3]
     set where [channels [list n $nrow p $prow]]
-    set linked {}
+
+    # a column in the link zone for every net found in two places; the nets of the
+    # reference cell leave on the right, at the height of the NMOS row
+    set xl [expr {max($nend, $pend) + 0.8}]
     foreach net [lsort [dict keys $where]] {
         set places [dict get $where $net]
         if {[dict exists $exits $net] && $net ne "VDD"} { lappend places edge:[dict get $exits $net] }
@@ -672,25 +676,7 @@ proc vtoi_cell {name} {
         if {$net eq "VDD"} { lappend places rail:VDD edge:top }
         set side [lsearch $refnets $net]
         if {$side >= 0} { lappend places edge:right@$side }
-        if {[llength $places] > 1} { lappend linked $net $places }
-    }
-
-    # Two link zones: the nets of the resistors and caps join on the right, where
-    # they leave at the height of the NMOS row; every other net joins on the left,
-    # below the ring's entry, and leaves from there.
-    set xl 0.4
-    foreach {net places} $linked {
-        if {$net in $refnets} continue
-        link $net $xl $places
-        set vtoipins($net) $xl
-        set xl [expr {$xl + $linkstep}]
-    }
-    set x0 [expr {$xl + 1.0}]
-    set nend [row N n NG NS $x0 $nrow 0.4]
-    set pend [row P p PS PG $x0 $prow 0.3]
-    set xl [expr {max($nend, $pend) + 0.8}]
-    foreach {net places} $linked {
-        if {$net ni $refnets} continue
+        if {[llength $places] < 2} continue
         link $net $xl $places
         set vtoipins($net) $xl
         set xl [expr {$xl + $linkstep}]
@@ -821,13 +807,8 @@ proc core {} {
     load vco_core
     set curcell vco_core
 
-    # V-to-I placement: its exits end 1 um left of the ring's bias entry; its
-    # resistors and caps sit to the right, at the height of their nets
-    global entry
-    set nets {NBR VLG SK PBR VHG PDB KICK VDD}
-    set last 0.0
-    foreach net $nets { set last [expr {max($last, $vtoipins($net))}] }
-    set xv [expr {$cellw(vco_dummy) + $entry - 4.1 - 1.0 - $last}]
+    # V-to-I placement, its resistors and caps to the right at the height of their nets
+    set xv 2.0
     set yv 0.0
     place_cell vco_vtoi xvi $xv $yv
     set vright [expr {$xv + $cellw(vco_vtoi)}]
@@ -843,6 +824,7 @@ proc core {} {
     guard [expr {$xv - 1.6}] $gbottom [expr {$xr + $cellw(vco_ref) + 1.6}] $gtop
     rect metal1 $xv [expr {$gbottom + 0.6}] [expr {$xv + 0.3}] [expr {$yv + 0.7}]
 
+    set nets {NBR VLG SK PBR VHG PDB KICK VDD}
     set ybus [expr {$gtop + 1.0}]
     set y0 [expr {$ybus + [llength $nets] * 0.6 + 1.6}]
     ring 0 $y0
