@@ -77,9 +77,10 @@ xload7   load7    code7  vdd 0 sg13g2_inv_1
 * ran Newton away to NaN ('timestep too small' at node vdd).
 .option klu reltol=1e-3
 
-* The run starts under PD, where the core's footer node SK floats. On the extracted core at ss and -40 C the
-* operating point found no solution from the default start without this guess.
-.nodeset v(xvco.sk)=0
+* The run starts under PD, where the core's footer node SK and the nodes pulled to it float. On the extracted
+* core at ss and -40 C the operating point found no solution with 1 pA/V of shunt; 100 pA/V is still four
+* orders below the core's currents once PD falls.
+.option rshunt=1e10
 .control
 set num_threads=1
 set wr_singlescale
