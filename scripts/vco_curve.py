@@ -93,7 +93,9 @@ def frequency(time, phases, start, end, threshold):
                 best = (first, index - 1)
             first = index
     if best[1] == best[0]:
-        raise CurveError("too few edges for a frequency")
+        # no two edges in one direction: the ring moved by less than a stage, as it
+        # does where the input nears the end of the tuning range
+        return 0.0
     return (best[1] - best[0]) / (per_period * (times[best[1]] - times[best[0]]))
 
 

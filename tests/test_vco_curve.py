@@ -138,3 +138,10 @@ def test_wrong_columns_fail(tmp_path, monkeypatch, capsys):
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     assert vco_curve.main(["vco_curve.py"]) == 1
     assert capsys.readouterr().out == ""
+
+
+def test_ring_moving_less_than_a_stage_reads_zero():
+    time = np.arange(400) * STEP_S
+    phases = np.zeros((len(time), 8))
+    phases[100:200, 0] = VDD
+    assert vco_curve.frequency(time, phases, 0.0, time[-1], VDD / 2) == 0.0
