@@ -524,3 +524,117 @@ diagnosis only, and no figure of a row comes from it. Cycle counts start at the 
    with 'timestep too small' at 5.06 us of the 10 us ramp (node vddf), where the bias and the V-to-I pass through
    weak inversion in steps of up to 200 ns. Fix: the fast ramp's PWL carries a corner every 0.5 us. The bench
    then reads 11.07 / 11.08 / 10.08 uA at tt / ss / ff.
+
+6 Layout of the VCO core
+========================
+
+The core is drawn by layout/vco_core.tcl (make layout) from the kit's Magic device generators and extracted with
+capacitance only. The eight stages sit in one row between two dummy stages whose every device is tied to its own
+rail. Each stage has the same cell, so every phase leaves on Metal2 at the top edge of its stage with the same
+length, and the last stage's outputs return to the first over the row on Metal4 and Metal5. Below the ring, inside a
+ptap guard ring, the V-to-I transistors take one NMOS and one PMOS row, with the input pair as ABBA halves of
+10 um between 10 um dummies and the I0 and NBR copies interleaved with their masters. The rppd resistors and the
+swing-reference caps sit to their right. R0 (eight segments) and RDEG (two) are interleaved in one row of equal
+width between two dummy segments, and RDEG's two segments sit symmetrically about the row's centre.
+
+The figure below shows the core (doc/vco_core_layout.png).
+
+.. image:: vco_core_layout.png
+
+The next table gives the vco bench on the extracted core, with the bias cell from its schematic and the sampler
+flops as load, beside the schematic figures of the README (run R9).
+
+========================  ==============  ==============  ==============
+Figure                    tt_1v20_27c     ss_1v08_m40c    ff_1v32_125c
+========================  ==============  ==============  ==============
+inl_pct over +/-50 mV     2.26 %          5.39 %          1.58 %
+f0                        4.22 MHz        2.99 MHz        4.88 MHz
+Kv                        53.3 MHz/V      47.8 MHz/V      52.7 MHz/V
+Kv/f0                     12.6 /V         16.0 /V         10.8 /V
+Loop gain a g             0.76            0.68            0.75
+f at +75 mV               8.17 MHz        6.37 MHz        8.84 MHz
+Schematic inl_pct, f0     1.20 %, 4.92    0.66 %, 3.91    2.15 %, 5.90
+========================  ==============  ==============  ==============
+
+The extracted figures come from ``signoff run signoff/vco_core.toml`` on 2026-12-21 with the layout and bench as
+committed (DRC, LVS and extraction passed; area 40,426 um2). The row vco_linearity reads not measured there,
+because the bench also holds the bias cell, which is not drawn; its item vco_linearity/schematic carries these
+figures. ``signoff sim signoff/meadow_tally.toml vco --corner tt_1v20_27c`` on the same extraction read
+inl_pct 2.26 % and f0 4.22 MHz. No other bench of the modulator was run on the extracted core.
+
+6.1 Copies of a device at one spot
+   Cause: identical devices were made at the origin before being moved into their rows, and Magic refuses a cell
+   placed exactly on a copy of itself, so the copies of a device were missing. Fix: each device is made at its
+   own spot below the cell, then moved.
+
+6.2 Gate strap on a cap landing
+   Cause: the landings of the stage cap on its channel were given a Via2 pad like a link column, and its Metal2
+   touched the gate strap of MHA, so OP was shorted to VHG. Fix: a cap lands by a stack from Metal3 upwards only.
+
+6.3 Narrow devices from the generator
+   Cause: below 0.6 um of width, the generator places the gate contact so that its Metal1 is 0.16 um from the
+   diffusion contact (M1.b) and its Metal2 0.20 um at 0.13 um length (M2.b), and the diffusion contacts of a
+   0.15 um device are below the Metal1 area (M1.d). Fix: those devices are made with gate_to_polycont of
+   0.37 um, and each diffusion contact gets 0.4 um of Metal1 along its strap.
+
+6.4 Tap rails at the cell edges
+   Cause: the ntap rail ran to the edge of the stage cell, where the NWell enclosed it by 0.1 um (NW.e), and the
+   Metal4 pads of 0.3 um square were below the Metal4 area (M4.d). Fix: tap diffusion ends 0.3 um inside each
+   cell and the well reaches 0.3 um above it; Metal4 pads are 0.5 by 0.3 um.
+
+6.5 Pads on one track
+   Cause: two Via2 pads of 0.3 um on one 0.24 um track, less than 0.21 um apart, left a notch (M3.b) where the
+   dummy stage lands its cap and its gates on one VDD track. Fix: Metal3 pads are 0.4 by 0.24 um, inside the
+   track.
+
+6.6 Corners of the ring's crossing
+   Cause: the jogs of the crossing left L-joints narrower than the Metal4 and Metal5 width at their corners
+   (M4.a, M5.a), and a Metal3 pad 0.20 um from a gate via of the first stage (M3.b). Fix: each segment runs half
+   a width past its corner, and the jogs sit clear of the first stage's gate straps.
+
+6.7 rppd without EXTBlock
+   Cause: Magic writes rppd without EXTBlock (111/0), so neither the kit's deck nor the extraction from the GDS
+   sees a resistor. Fix: scripts/gds_extblock.py adds EXTBlock over each body and the heads that touch it, grown
+   0.18 um, and merges blocks closer than the EXTBlock space (EXTB.b, 0.31 um).
+
+6.8 Cells left from an earlier build
+   Cause: Magic loaded the .mag files of the previous build and drew the new cells over them, which left old
+   NWell in the V-to-I (NW.d, NW.b1, NBL.c, NBL.d). Fix: make layout deletes the .mag files first.
+
+6.9 Head resistance of the split resistors
+   Cause: the kit's rppd adds 70 Ohm at each head (35 Ohm um over 0.5 um), so R0 in eight segments would gain
+   seven head pairs, 0.98 kOhm or 1.2 %, and RDEG 0.7 %. Fix: each segment is 0.27 um shorter than its share, so
+   the sum of every split resistor equals its single body with heads. The schematic carries the same segments.
+
+6.10 Area
+   Cause: the first arrangement stacked the resistors and the caps above the V-to-I transistors and left the
+   right half of the core empty, 66,665 um2. Fix: the caps hang beside the resistors, and resistors and caps sit
+   to the right of the transistors at the height of their nets, 40,426 um2 (391 by 103 um).
+
+6.11 Ring wiring
+   Cause: with every ring node spanning its stage on four channels, the first extraction put 47 to 53 fF of
+   wiring on each node, 14 fF of it to its partner, against the 3 fF estimated, and the vco bench read f0
+   3.78 MHz, Kv/f0 13.1 /V and a loop gain of 0.70 at tt, and 3.18 MHz and 0.55 at ss (schematic 4.92 MHz and
+   0.95 at tt). Fix, partial: the stage cap sits next to the link zone and the restorer pair at the end of the
+   row, which leaves 33 to 44 fF a node, 8 fF of it to the partner (the crossed pair 60 and 72 fF, and O0P 72 fF
+   with the bus to the V-to-I's kick). The f0 that is left is recorded below and stays open.
+
+6.12 Smaller stage cap, not concluded
+   A stage cap of 26 fF (3.9 um square) in place of 47 fF, meant to bring f0 back, read f0 5.4 MHz but Kv/f0
+   near 28 /V, and the ring stopped at -37.5 mV (vco bench, tt). That run had the left link zone of 6.14, which
+   gives the same two faults with the 47 fF cap, so it says nothing about CS. CS stays at 5.37 um, and f0 stays
+   open (6.11).
+
+6.13 Operating point at ss on the extracted core
+   Cause: the vco bench starts under PD, where SK and the nodes pulled to it float. On the extracted core at
+   ss_1v08_m40c, gmin stepping, source stepping and the transient operating point all failed with 1 pA/V of
+   shunt at every node, and a start guess of 0 V on SK, NBR and VLG did not help. Fix: the bench sets rshunt to
+   1e10 (100 pA/V), four orders below the core's currents once PD falls.
+
+6.14 Clock and PD lines side by side
+   Cause: a second link zone at the left of the V-to-I, meant to shorten the bias bus and the kick, ran the
+   tracks of PHI1, PHI2, PD and PDB across the whole cell next to each other: PHI1 to PHI2 51 fF, PHI1 to PDB
+   50 fF, PDB 292 fF in all. Each phase edge moved PDB, which gates the PD devices of the V-to-I and of every
+   stage, and put 6 mV of steps on the input (vco bench, tt): the script found no level, and the ring stopped at
+   -37.5 mV. Fix: one link zone on the right, next to the switches of the swing reference (PHI1 to PHI2
+   14 fF, PDB 154 fF), with the longer kick and bias bus of 6.11.

@@ -24,8 +24,9 @@ where k is the number of ones in THERM and count the number of ones in CODE.
 
 The table below gives the third transistor-level cut. Every block bench takes its bias from the bias cell and its
 load from the next stage, and the whole-modulator runs hold every analog block as transistors with the logic and
-sampler event driven (section 4). Every figure comes from the schematic (no block is drawn yet), from the bench
-and corner named, in the runs listed at the end of section 5. Rows that are not met, or not measured, are listed
+sampler event driven (section 4). Every figure comes from the schematic, from the bench and corner named, in the
+runs listed at the end of section 5, except the rows of the vco bench, which come from the extraction of the drawn
+VCO core (run R13). Rows that are not met, or not measured, are listed
 in signoff/pending with their reasons.
 
 | Row (limit) | tt_1v20_27c | ss_1v08_m40c | ff_1v32_125c | Bench | Run | Status |
@@ -41,7 +42,7 @@ in signoff/pending with their reasons.
 | ota_phase_margin (at least 60 deg, phi1 and phi2) | 68.7, 83.3 | 68.6, 82.5 | 69.1, 82.5 | ota | CI | met |
 | ota_cm_phase_margin (at least 60 deg, phi1 and phi2) | 90.1, 89.0 | 88.1, 75.7 | 91.1, 91.6 | ota | CI | met |
 | ota_offset (sigma at most 1 mV, 30 samples) | 0.613 mV | | | ota_offset | CI | met |
-| vco_linearity (at most 1 %) | 1.20 % | 0.66 % | 2.15 % | vco | R9, CI | missed, pending |
+| vco_linearity (at most 1 %) | 2.26 % | 5.39 % | 1.58 % | vco | R13 | missed, pending |
 | wake (at most 1 us) | 0.832 us | 0.593 us | 0.968 us | wake | R9, CI | met |
 | bias_startup (at least 1 uA, 10 us and 1 ms ramps) | 11.07 uA | 11.08 uA | 10.08 uA | startup | R11 | met |
 | sndr, model_agreement, logic, flow rows | | | | | | not built, pending |
@@ -62,21 +63,23 @@ Further figures of the same runs follow. They are printed by the benches but jud
 | OTA input noise, 10 Hz to 100 kHz (estimate from .noise) | 13.6 uV | 11.9 uV | 15.8 uV | ota | R5 |
 | V-to-I input capacitance a side, AC at the operating point | 82.4 fF | 79.4 fF | 86.8 fF | scratch deck | R9 |
 | DAC2-to-DAC1 unit charge ratio | 1.00002 | 0.99987 | 0.99860 | frontend | CI |
-| VCO f0 | 4.92 MHz | 3.91 MHz | 5.90 MHz | vco | R9, CI |
-| VCO Kv (fit over +/-50 mV), Kv/f0 | 66.6 MHz/V, 13.5 /V | 56.8 MHz/V, 14.5 /V | 65.2 MHz/V, 11.0 /V | vco | R9, CI |
-| Loop gain a g | 0.95 | 0.81 | 0.93 | vco | R9, CI |
-| VCO frequency at +75 mV (ceiling) | 9.90 MHz | 7.80 MHz | 10.85 MHz | vco | R9, CI |
-| VCO core and sampler power | 104 and 11 uW | 78 and 8 uW | 132 and 18 uW | vco | R9 |
+| VCO f0 | 4.22 MHz | 2.99 MHz | 4.88 MHz | vco | R13 |
+| VCO Kv (fit over +/-50 mV), Kv/f0 | 53.3 MHz/V, 12.6 /V | 47.8 MHz/V, 16.0 /V | 52.7 MHz/V, 10.8 /V | vco | R13 |
+| Loop gain a g | 0.76 | 0.68 | 0.75 | vco | R13 |
+| VCO frequency at +75 mV (ceiling) | 8.17 MHz | 6.37 MHz | 8.84 MHz | vco | R13 |
+| VCO core and sampler power | 109 and 12 uW | 78 and 8 uW | 147 and 19 uW | vco | R13 |
 | VCO core under PD, CLKS and PHI1E running | 0.0008 uA | 0.00004 uA | 0.149 uA | wake | R9 |
 | Comparator offset sigma, comparators 0 and 6, ten seeds | 5.8 mV | | | flash | R4 |
 | Flash decision time at 12.5 mV overdrive | 0.57 ns | 1.04 ns | | flash | R4 |
 | Power control alone: PD current from VDD, CLK running | 0.003 uA | 0.001 uA | 0.49 uA | power_ctl | R4 |
 | Power control alone: release after PD falls | 55.1 ns | 55.4 ns | 54.9 ns | power_ctl | R4 |
 
-Every row of the whole modulator is met at its corners and samples except pd_current. The VCO core with its
-switched-capacitor swing reference meets wake and the loop-gain window at every corner and draws almost nothing
-under PD, but misses vco_linearity at tt and ff and keeps an f0 spread of -21 to +20 % (design notes 3.21 and
-3.22). Section 5 gives the cost of the runs.
+Every row of the whole modulator is met at its corners and samples except pd_current. On its schematic the VCO
+core with its switched-capacitor swing reference met the loop-gain window at every corner (0.95 / 0.81 / 0.93),
+read 1.20 / 0.66 / 2.15 % of INL at tt / ss / ff and kept an f0 spread of -21 to +20 % (design notes 3.21 and
+3.22). Drawn and extracted, its ring nodes carry 33 to 72 fF of wiring, so f0 falls by 14 to 24 %, the loop gain
+to 0.68 to 0.76 and the INL rises at every corner (design notes 6.11). The wake and dc rows above were last run on the
+schematic core. Section 5 gives the cost of the runs.
 
 ## 2 Running
 
@@ -88,7 +91,8 @@ xschem cells, the mapped logic).
 | `make dc` | the main job: the whole modulator on transistors at the typical corner, converting +half and -half scale for 120 cycles (dc_pos and dc_neg) |
 | `make test` | the tests of the measurement scripts, the netlist converter and the Liberty writer, and the event-driven digital block in Icarus |
 
-Other targets: `make netlists`, `make logic`, `make count` (MOS in the macro and in the whole-modulator run),
+Other targets: `make netlists`, `make logic`, `make layout` (the VCO core's GDS from layout/vco_core.tcl),
+`make layout-png` (doc/vco_core_layout.png), `make count` (MOS in the macro and in the whole-modulator run),
 `make signoff` (every row),
 `make overload` and `make pd-exit` (long runs outside CI), `make flash-mismatch` (the flash bench over ten
 mismatch seeds at tt), `make power-ctl` (the power control block alone at the three corners), `make ci`.
@@ -97,7 +101,7 @@ The project needs `signoff`, the sign-off command installed on the machine (`sig
 at the corners and mismatch samples of the specification and judges each row. Its last line is the verdict, and
 only SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that failed is on the list in
 signoff/pending, which CI prints. Two configurations are signed off: signoff/meadow_tally.toml (the modulator)
-and signoff/vco_core.toml (the VCO core, which is not drawn yet).
+and signoff/vco_core.toml (the drawn VCO core: DRC, LVS, extraction and its vco row).
 
 ## 3 Ports
 
@@ -139,11 +143,19 @@ every other block is always on.
 | Front end | spice/frontend.spice, cells/fe_*.sch | 354 | one bootstrap circuit a side driving the 8 input switches, 8 Cs units and 8 DAC2 units a side (3 cap_cmim cells each), their drivers trimmed to each unit's tie-offs (fe_dac1_unit, fe_dac2_unit, and the general fe_dac_unit for unit 7), top-plate switches to VCMI and the summing nodes |
 | Flash | spice/flash.spice, cells/fl_*.sch | 332 | 7 StrongARM comparators (12u/0.3u input pairs, 8u/0.3u latch, stacked tail) with NOR latches, 64-segment rppd ladder opened by PD, two 4:1 tap muxes a comparator moving both references by half the dither |
 | Integrator | spice/integrator.spice, cells/ota.sch, cells/cmfb.sch, cells/int_ci.sch | 59 | folded-cascode OTA with PMOS input pair and short PD footers, switched-capacitor CMFB, Ci of 135 cells a side, reset switches |
-| VCO core | spice/vco_core.spice, cells/vco_*.sch | 201 | I0 = (VREFP - VREFN)/80 kOhm, V-to-I of two constant-current followers with rppd degeneration between their sources, 8 differential stages whose swing a switched-capacitor reference on PHI1 and PHI2 sets to I0/(fs (CA + CB)), low clamps raised with the ring current through RS, restorer pair and phase driver slaved to the ring current, every NMOS source on a footer opened by PD |
+| VCO core | spice/vco_core.spice, cells/vco_*.sch, layout/vco_core.tcl | 201 | I0 = (VREFP - VREFN)/80 kOhm, V-to-I of two constant-current followers with rppd degeneration between their sources, 8 differential stages whose swing a switched-capacitor reference on PHI1 and PHI2 sets to I0/(fs (CA + CB)), low clamps raised with the ring current through RS, restorer pair and phase driver slaved to the ring current, every NMOS source on a footer opened by PD |
 | Logic | rtl/dither.sv, rtl/dwa.sv, rtl/mod_logic.sv; build/logic/mod_logic.spice | 596 as kit cells | DWA pointer p = (p + k) mod 7 advanced at the fall of PHI2, rotator, 2-bit dither counter advanced at its rise; on the switched rail |
 | Sampler | spice/sampler.spice, rtl/sampler.sv | 498 as kit cells | on the switched rail; 8 sg13g2_dfrbpq_1 on CLKS, 8 sg13g2_dlhrq_1 latches holding the previous sample (open during PHI1E) and 8 sg13g2_xor2_1, reset while ISO is high |
 | Digital block, event driven | spice/digital_events.spice, spice/digital_events.sv | 50 | the logic and sampler in d_cosim, with 25 kit inverters as its analog side |
 | Power control | spice/power_ctl.spice | 111 | always on: NAND that stops CLK at the pin under PD, PMOS header of the switched rail VDDS with 9.6 pF of decap, power-good, clock gate, two flops that release ISO at the second gated clock, NMOS clamps that hold the phase, comparator-clock and dither lines low while ISO is high; ISO also holds Ci shorted |
+
+The VCO core is the one block drawn so far. Every bench that holds it simulates its extraction with capacitance
+only, and the benches that take the V-to-I alone as the integrator's load still use its schematic. The layout
+below is 391 by 103 um (40,426 um2): the ring of eight stages between two dummies on top, with the phases leaving
+upwards, and below it, inside a guard ring, the V-to-I transistors with their resistors and caps to the right
+(design notes, section 6).
+
+![VCO core layout](doc/vco_core_layout.png)
 
 ## 5 CPU cost
 
@@ -196,3 +208,4 @@ The runs named in this README are these.
 | R10 | `signoff sim signoff/meadow_tally.toml dc_pos dc_neg` at tt, and dc_pos at ss and ff, from a copy of the tree with the logic and sampler event driven and the previous VCO core, on a machine running about eight simulations, 2026-12-21 | first runs through the averaging window, Newton stops |
 | R11 | `signoff sim signoff/meadow_tally.toml startup` at the three corners with the comb on the fast ramp, after CI, 2026-12-21 | bias_startup row |
 | R12 | `signoff sim signoff/meadow_tally.toml pd_exit --corner tt_1v20_27c` (make pd-exit) after CI, 2026-12-21 | PD exit on transistors, doc/long_runs.rst |
+| R13 | `signoff run signoff/vco_core.toml` (DRC, LVS, C-only extraction and the vco bench at the three corners on the extracted core) and `signoff sim signoff/meadow_tally.toml vco --corner tt_1v20_27c`, with the layout as committed, on a machine running about eight simulations, 2026-12-21 | drawn VCO core, vco rows |
