@@ -553,7 +553,7 @@ Kv                        53.3 MHz/V      47.8 MHz/V      52.7 MHz/V
 Kv/f0                     12.6 /V         16.0 /V         10.8 /V
 Loop gain a g             0.76            0.68            0.75
 f at +75 mV               8.17 MHz        6.37 MHz        8.84 MHz
-Schematic inl_pct, f0     1.20 %, 4.92    0.66 %, 3.91    2.15 %, 5.90
+Schematic INL, f0 (MHz)   1.20 %, 4.92    0.66 %, 3.91    2.15 %, 5.90
 ========================  ==============  ==============  ==============
 
 The extracted figures come from ``signoff run signoff/vco_core.toml`` on 2026-12-21 with the layout and bench as
