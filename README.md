@@ -182,7 +182,7 @@ The VCO core is the one block drawn so far. Every bench that holds it simulates 
 only, and the benches that take the V-to-I alone as the integrator's load still use its schematic. The layout
 below is 391 by 103 um (40,426 um2): the ring of eight stages between two dummies on top, with the phases leaving
 upwards, and below it, inside a guard ring, the V-to-I transistors with their resistors and caps to the right
-(design notes, section 6).
+(design notes, section 7).
 
 ![VCO core layout](doc/vco_core_layout.png)
 
@@ -239,3 +239,20 @@ The runs named in this README are these.
 | R12 | `signoff sim signoff/meadow_tally.toml pd_exit --corner tt_1v20_27c` (make pd-exit) after CI, 2026-12-21 | PD exit on transistors, doc/long_runs.rst |
 | R13 | `signoff sim signoff/meadow_tally.toml idle` at the three corners, `flash` at the three corners before and after the power-down changes, `frontend` at the three corners after them (and at tt before), `wake` at tt, and a scratch deck from scripts/dc_bench.py of 14 cycles at tt, after CI, 2026-12-21 | pd_current and its shares, flash decision, front-end rows |
 | R14 | `signoff run signoff/vco_core.toml` (DRC, LVS, C-only extraction and the vco bench at the three corners on the extracted core) and `signoff sim signoff/meadow_tally.toml vco --corner tt_1v20_27c`, with the layout as committed, on a machine running about eight simulations, 2026-12-21 | drawn VCO core, vco rows |
+
+## 6 Planted faults
+
+Each planted fault below is a patch in tests/faults/ that the sign-off applies to a copy of the project, and its
+first lines say that it is a deliberate test bug. The fault must turn a passing item of the named row or check
+into a failing one.
+
+| Fault | Configuration | Slip | Must fail | Result |
+|---|---|---|---|---|
+| startup_removed_wake | meadow_tally | bias start-up device MN4 removed | wake | caught in its own runs: 2.0 us or more at tt (the bias never starts after PD), 1.108 us at ff |
+| startup_removed_bias_startup | meadow_tally | the same | bias_startup | not caught: both supply ramps start the cell without MN4 (design notes 3.26), listed in signoff/pending |
+| pd_domain_powered | meadow_tally | header gate inverter fed from PD in place of PDB, so the switched domain stays powered under PD | pd_current | caught in its own run: 5.29 uA at ff |
+| layout_ph_strap | vco_core | the PH strap of the drawn stage skips the PMOS channel | lvs | caught by signoff extract: every PH port lacks its PMOS drain |
+
+The runs of the first three are scratch runs of the patched tree with `signoff sim` on 2026-12-21 (schematic);
+the last was `signoff extract signoff/vco_core.toml vco_core` on the patched layout. The model and logic slips are not
+built yet (signoff/pending).
