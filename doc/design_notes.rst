@@ -571,6 +571,14 @@ diagnosis only, and no figure of a row comes from it. Cycle counts start at the 
    weak inversion in steps of up to 200 ns. Fix: the fast ramp's PWL carries a corner every 0.5 us. The bench
    then reads 11.07 / 11.08 / 10.08 uA at tt / ss / ff.
 
+5.20 Newton stop at ff with the drawn VCO core
+   Cause: with the extracted VCO core and the power-down changes of the flash and front end, the CI run of
+   dc_neg at ff_1v32_125c stopped with 'timestep too small' at 1,514.2 ns, 4.2 ns after a CLK rise and 28 cycles
+   in (11.8 CPU-min), where the stops of 5.17 fell. The nine other runs went on. The same deck from that run folder
+   passed the stop with xtrtol 7, and with a comb every 0.25 ns after each CLK rise in place of 0.5 ns. Fix: a
+   stopped run is simulated once more from the start with the denser comb after the rise, and prints attempts = 2
+   with the CPU time of both runs. The DC runs' limit is raised to 110 minutes for such a run.
+
 6 Crossings
 ===========
 

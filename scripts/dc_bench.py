@@ -41,6 +41,12 @@ BITS = [f"therm{i}" for i in range(7)] + [f"code{i}" for i in range(8)]
 # limiting, so a long step across such an edge sends Newton away, and ngspice retries from the diverged iterate.
 COMB = {"rise": ((2.75e-9, 9.25e-9, 0.5e-9),), "fall": ((2.75e-9, 9.25e-9, 0.5e-9),)}
 
+# A run that ngspice stops with 'timestep too small' is simulated again from the start, once, with the steps
+# after each CLK rise held shorter. The stops fall 4 to 8 ns after a rise (design notes 5.17) and move with any
+# change of the step sequence, so the second run passes them; both runs count in the printed cost.
+RETRY_COMB = {"rise": ((2.75e-9, 9.25e-9, 0.25e-9),), "fall": COMB["fall"]}
+RETRY_XTRTOL = 14
+
 # PD falls at WAKE; the header then raises the switched rail and every standard cell powers up at once, so the
 # PD source carries a comb of its own over the first nanoseconds after it.
 WAKE = 105e-9
@@ -103,9 +109,9 @@ def pwl_source(name, node, corners):
     return f"{name:<9} {node} 0 pwl(\n+ " + "\n+ ".join(rows) + " )"
 
 
-def clock_source(stop):
+def clock_source(stop, comb=None):
     """The CLK source line."""
-    corners = [f"{time * 1e9:.3f}n {'{vdd}' if high else '0'}" for time, high in clock_points(stop)]
+    corners = [f"{time * 1e9:.3f}n {'{vdd}' if high else '0'}" for time, high in clock_points(stop, comb)]
     return pwl_source("vclk", "clk_source", corners)
 
 
@@ -118,7 +124,7 @@ def power_down_source():
     return pwl_source("vpd", "pd", corners)
 
 
-def deck(run, header, netlist):
+def deck(run, header, netlist, comb=None, xtrtol=14):
     window = f"from={FIRST_EDGE + (run.first - 1) * PERIOD:.4e} to={FIRST_EDGE + run.cycles * PERIOD:.4e}"
     preset = ".ic v(xdut.outp)={vdd/2+0.15} v(xdut.outn)={vdd/2-0.15}" if run.preset else ""
     return f"""* meadow_tally, {run.mode} run
@@ -145,7 +151,7 @@ cvrefn    vrefn 0 1n
 rinp      inp_source inp 1k
 {source("vinn", "inn_source", run.differential(), -1)}
 rinn      inn_source inn 1k
-{clock_source(run.stop())}
+{clock_source(run.stop(), comb)}
 rclk      clk_source clk 100
 {power_down_source()}
 
@@ -162,7 +168,7 @@ xdut vdd 0 inp inn vrefp vrefn vcm clk pd
 .control
 * ngspice sets trtol to 1 when a circuit holds any XSPICE instance, which doubled the time points, unless xtrtol
 * says otherwise. 14 gave the same codes as a tight reference run of the whole modulator.
-set xtrtol=14
+set xtrtol={xtrtol}
 save {' '.join(BITS)} vdd vcm vrefp vrefn xdut.sump xdut.sumn xdut.vcmi i(vsupply) i(vvcm) i(vvrefp) i(vvrefn)
 tran 1n {run.stop() * 1e9:.1f}n
 let supply_power = -v(vdd)*i(vsupply)
@@ -233,28 +239,42 @@ def main(argv):
         print(f"dc_bench: {logic} is missing (make logic)", file=sys.stderr)
         return 2
     shutil.copy(logic, folder / logic.name)
-    path = folder / f"dc_{argv[1]}.sp"
-    path.write_text(deck(run, header, netlist))
+    seconds = 0.0
+    attempts = ((COMB, 14), (RETRY_COMB, RETRY_XTRTOL))
+    for attempt, (comb, xtrtol) in enumerate(attempts, start=1):
+        path = folder / f"dc_{argv[1]}.sp"
+        path.write_text(deck(run, header, netlist, comb, xtrtol))
+        before = resource.getrusage(resource.RUSAGE_CHILDREN)
+        with open(folder / f"dc_{argv[1]}.log", "w") as stream:
+            done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, stdout=stream, stderr=subprocess.STDOUT)
+        after = resource.getrusage(resource.RUSAGE_CHILDREN)
+        seconds += (after.ru_utime + after.ru_stime) - (before.ru_utime + before.ru_stime)
+        log = (folder / f"dc_{argv[1]}.log").read_text(errors="replace")
 
-    before = resource.getrusage(resource.RUSAGE_CHILDREN)
-    with open(folder / f"dc_{argv[1]}.log", "w") as stream:
-        done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, stdout=stream, stderr=subprocess.STDOUT)
-    after = resource.getrusage(resource.RUSAGE_CHILDREN)
-    seconds = (after.ru_utime + after.ru_stime) - (before.ru_utime + before.ru_stime)
-    log = (folder / f"dc_{argv[1]}.log").read_text(errors="replace")
+        try:
+            table = recombine.read_table(folder / "bits.txt", BITS)
+            times = table[BITS[0]][0]
+        except recombine.MeasureError as error_text:
+            print(f"dc_bench: {error_text}", file=sys.stderr)
+            return 1
+        failures = re.findall(r"(?m)^(?:Error|ERROR)\b.*$|^.*[Tt]imestep too small.*$", log)
+        stopped = done.returncode != 0 or failures or times[-1] < run.stop() * 0.999
+        if not stopped or attempt == len(attempts):
+            break
+        print(f"dc_bench: attempt {attempt} stopped at {times[-1] * 1e9:.1f} ns: {failures[:1]}; run again with "
+              f"shorter steps after each CLK rise", file=sys.stderr)
+        shutil.copy(folder / f"dc_{argv[1]}.log", folder / f"dc_{argv[1]}_attempt{attempt}.log")
 
     try:
-        table = recombine.read_table(folder / "bits.txt", BITS)
-        times = table[BITS[0]][0]
         points_histogram(times, folder / "points.txt")
         for name, value in cost(log, times, seconds, run.stop()).items():
             print(f"{name} = {value:.2f}")
+        print(f"attempts = {attempt}")
     except recombine.MeasureError as error_text:
         print(f"dc_bench: {error_text}", file=sys.stderr)
         return 1
 
-    failures = re.findall(r"(?m)^(?:Error|ERROR)\b.*$|^.*[Tt]imestep too small.*$", log)
-    if done.returncode != 0 or failures or times[-1] < run.stop() * 0.999:
+    if stopped:
         print(f"dc_bench: ngspice failed (exit {done.returncode}) at {times[-1] * 1e9:.1f} ns: {failures[:2]}",
               file=sys.stderr)
         return 1

@@ -45,6 +45,19 @@ def test_clock_edges_levels_and_comb():
     assert all(level(t) is False for t in after_fall)
 
 
+def test_retry_comb_is_denser_after_the_rise_only():
+    first = dc_bench.clock_points(60e-9)
+    retry = dc_bench.clock_points(60e-9, dc_bench.RETRY_COMB)
+
+    def count(points, start, end):
+        return sum(1 for time, _ in points if start < time < end)
+
+    # 14 corners after the rise at 0.5 ns spacing, 27 at 0.25 ns; the same 14 after the fall
+    assert count(first, 10.3e-9, 34.9e-9) == 14
+    assert count(retry, 10.3e-9, 34.9e-9) == 27
+    assert count(first, 35.3e-9, 59.9e-9) == count(retry, 35.3e-9, 59.9e-9) == 14
+
+
 def test_cost_per_cycle():
     stop = dc_bench.CLOCK_START + 10 * dc_bench.PERIOD
     figures = dc_bench.cost(LOG, np.array([0.0, stop]), 120.0, stop)
