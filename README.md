@@ -196,7 +196,9 @@ sampler leave 1,094 MOS out of the transistor netlist, which halves the time of 
 sampler's flops no longer regenerate from an asynchronous phase edge inside a time step (5.13). The CLK source
 carries breakpoint combs every 0.5 ns from 2.75 to 9.25 ns after each edge, the largest step is 1 ns, and every
 run prints its points, rejected points, Newton iterations and CPU time a cycle and writes a histogram of its points
-over the cycle (points.txt in its run folder).
+over the cycle (points.txt in its run folder). A run that ngspice stops with 'timestep too small' is simulated once more from the
+start with a comb every 0.25 ns after each CLK rise, and prints attempts = 2 with the CPU time of both (design
+notes 5.20).
 
 The table below gives the cost of each run of the CI run. CI starts the ten runs at once with half as many jobs
 again as cores, so each ran on about two thirds of a core; the CPU figures count its own time only.
