@@ -577,7 +577,12 @@ diagnosis only, and no figure of a row comes from it. Cycle counts start at the 
    in (11.8 CPU-min), where the stops of 5.17 fell. The nine other runs went on. The same deck from that run folder
    passed the stop with xtrtol 7, and with a comb every 0.25 ns after each CLK rise in place of 0.5 ns. Fix: a
    stopped run is simulated once more from the start with the denser comb after the rise, and prints attempts = 2
-   with the CPU time of both runs. The DC runs' limit is raised to 110 minutes for such a run.
+   with the CPU time of both runs. The DC runs' limit is raised to 110 minutes for such a run. Open: in that
+   CI run five of the ten DC runs stopped, all 4.2 to 8 ns after a CLK rise: dc_neg at ff after 28 cycles,
+   dc_neg samples 1 and 2 after 46 and 116, dc_pos at ff and ss after 68 and 110. The previous CI run, with the
+   schematic VCO core and before the power-down changes of the flash and the front end, had none, and which
+   change raised the rate is not known. A retry that starts after about 100 cycles cannot finish inside the
+   limit. The second attempts of the five runs were started by hand from their run folders; see the long runs.
 
 6 Crossings
 ===========
@@ -804,3 +809,9 @@ inl_pct 2.26 % and f0 4.22 MHz. No other bench of the modulator was run on the e
    stage, and put 6 mV of steps on the input (vco bench, tt): the script found no level, and the ring stopped at
    -37.5 mV. Fix: one link zone on the right, next to the switches of the swing reference (PHI1 to PHI2
    14 fF, PDB 154 fF), with the longer kick and bias bus of 7.11.
+
+7.15 Wake at ff on the extracted core, open
+   Cause: the drawn ring runs slower (f0 4.77 MHz at the end of the wake run at ff against 5.92 on the
+   schematic), and the CI run with the extracted core read wake 0.881 / 0.758 / 1.020 us at tt / ss / ff, so the
+   row that the schematic met (0.968 us at ff) now misses at ff. The VCO frequency settles last. Fix: none yet;
+   the ring wiring of 7.11 and the swing-reference caps are the levers.
