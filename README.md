@@ -31,19 +31,19 @@ in signoff/pending with their reasons.
 
 | Row (limit) | tt_1v20_27c | ss_1v08_m40c | ff_1v32_125c | Bench | Run | Status |
 |---|---|---|---|---|---|---|
-| dc_pos_typical, dc_pos (within +/-1 % of span) | +0.125 % | 0.000 % | +0.125 % | dc_pos | CI | met |
-| dc_neg_typical, dc_neg (within +/-1 % of span) | -0.125 % | 0.000 % | -0.125 % | dc_neg | CI | met |
-| dc_pos_mismatch, dc_neg_mismatch (2 samples at tt) | dc_pos 0.000 and +0.125 %, dc_neg 0.000 and -0.125 % | | | dc_pos, dc_neg | CI | met |
-| power (at most 1.2 mW, tt) | 0.588 mW | | | dc_pos | CI | met |
-| pd_current (at most 2 uA, ff) | 0.013 uA | 0.0019 uA | 1.62 uA | idle | R13 | met (stretch of 0.5 uA missed) |
-| sampling_cap (at least 0.5 pF) | 1.000 pF | 1.097 pF | 0.900 pF | frontend | CI | met |
+| dc_pos_typical, dc_pos (within +/-1 % of span) | -0.125 % | stopped after 110 cycles | stopped after 68 cycles | dc_pos | CI | dc_pos_typical met, dc_pos not measured (design notes 5.20) |
+| dc_neg_typical, dc_neg (within +/-1 % of span) | -0.125 % | +0.125 % | stopped after 28 cycles | dc_neg | CI | dc_neg_typical met, dc_neg not measured |
+| dc_pos_mismatch, dc_neg_mismatch (2 samples at tt) | dc_pos 0.000 and -0.500 %; dc_neg stopped after 46 and 116 cycles | | | dc_pos, dc_neg | CI | dc_pos_mismatch met, dc_neg_mismatch not measured |
+| power (at most 1.2 mW, tt) | 0.602 mW | | | dc_pos | CI | met |
+| pd_current (at most 2 uA, ff) | 0.013 uA | 0.0019 uA | 1.62 uA | idle | R13, CI | met (stretch of 0.5 uA missed) |
+| sampling_cap (at least 0.5 pF) | 1.008 pF | 1.099 pF | 0.912 pF | frontend | CI | met |
 | input_switch (at most 0.01 %) | 0.00040 % | 0.0072 % | 0.00084 % | frontend | CI | met |
 | ota_gain (at least 46 dB) | 56.4 dB | 57.8 dB | 52.4 dB | ota | CI | met |
 | ota_phase_margin (at least 60 deg, phi1 and phi2) | 68.7, 83.3 | 68.6, 82.5 | 69.1, 82.5 | ota | CI | met |
 | ota_cm_phase_margin (at least 60 deg, phi1 and phi2) | 90.1, 89.0 | 88.1, 75.7 | 91.1, 91.6 | ota | CI | met |
 | ota_offset (sigma at most 1 mV, 30 samples) | 0.613 mV | | | ota_offset | CI | met |
-| vco_linearity (at most 1 %) | 2.26 % | 5.39 % | 1.58 % | vco | R14 | missed, pending |
-| wake (at most 1 us) | 0.832 us | 0.593 us | 0.968 us | wake | R9, CI | met |
+| vco_linearity (at most 1 %) | 2.26 % | 5.35 % | 1.58 % | vco | R14, CI | missed, pending |
+| wake (at most 1 us) | 0.881 us | 0.758 us | 1.020 us | wake | CI | missed at ff on the extracted core (0.832 / 0.593 / 0.968 us on the schematic core, R9; design notes 7.15) |
 | bias_startup (at least 1 uA, 10 us and 1 ms ramps) | 11.07 uA | 11.08 uA | 10.08 uA | startup | R11 | met |
 | sndr, model_agreement, logic, flow rows | | | | | | not built, pending |
 
@@ -89,7 +89,9 @@ difference.
 | VCM, VREFP and VREFN pins | 0.058 uA |
 | Total (ipd_ua) | 1.622 uA |
 
-Every row of the whole modulator is met at its corners and samples, pd_current in R13 after CI. On its schematic
+In the CI run with the drawn VCO core, five of the ten DC runs stopped with 'timestep too small' 4 to 8 ns after a
+CLK rise (design notes 5.20), so dc_pos, dc_neg and dc_neg_mismatch were not measured, and wake missed at ff;
+every other row of the whole modulator that is built is met. On its schematic
 the VCO core with its switched-capacitor swing reference met the loop-gain window at every corner (0.95 / 0.81 /
 0.93), read 1.20 / 0.66 / 2.15 % of INL at tt / ss / ff and kept an f0 spread of -21 to +20 % (design notes 3.21
 and 3.22). Drawn and extracted, its ring nodes carry 33 to 72 fF of wiring, so f0 falls by 14 to 24 %, the loop
@@ -222,11 +224,12 @@ needs about 1,430 to 1,540 of them. Before the VCO core's swing reference was ta
 stopped with 'timestep too small' after 55 to 108 cycles, 4 to 8 ns after a CLK rise (design notes 5.17, run R10),
 so such a stop can return with any change of the netlist.
 
-The whole CI run took 88.5 minutes on eight cores (625 CPU-min; the modulator's benches 75 minutes, the VCO
-core's 13). It ended with SIGNOFF OPEN for the VCO core and SIGNOFF FAIL for the modulator, whose one failure
-outside signoff/pending was bias_startup at ss_1v08_m40c: the start-up bench stopped with 'timestep too small'
-with the new V-to-I as its load. The bench's fast ramp now carries a corner every 0.5 us (design notes 5.19), and
-R11 ran it at the three corners after CI; CI has not run it since.
+The table above is from the CI run before the VCO core was drawn. The CI run with the drawn core took 87
+minutes on eight cores, the two configurations side by side. Its five finished DC runs took 47.7 to 50.2 CPU-min
+at 23.4 to 24.5 CPU-s and 1,392 to 1,451 Newton iterations a cycle, and its five stopped runs 11.8 to 48.0 CPU-min
+before their stops. It ended with SIGNOFF OPEN for the VCO core (DRC, LVS, extraction and its planted fault
+passed) and SIGNOFF FAIL for the modulator (the DC stops, wake at ff, and the start-up fault, which cannot show
+against a wake row that already fails).
 
 The runs named in this README are these.
 
