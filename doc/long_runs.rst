@@ -387,3 +387,35 @@ end (design notes 1.16 and 1.17), with ``signoff sim crossings/crossings.toml id
 figures that no row reads, the loop gain at ss_1v08_125c (0.44) is far outside its window. No block was changed
 after the run. Each miss and each stop is listed in signoff/pending under a key that starts with
 ``crossing_``, and the design notes (section 6) give what the runs show of each.
+
+4 Second attempts of the stopped DC runs
+========================================
+
+Five DC runs of the CI run with the drawn VCO core stopped with 'timestep too small' (design notes 5.20). Each
+was simulated again by hand from a copy of its run folder, with the deck that scripts/dc_bench.py writes for its
+second attempt (a comb every 0.25 ns after each CLK rise), on the same netlist, header and seed (extracted VCO
+core, 2026-12-21, on a machine that ran CI and these runs together). The table below gives what each reached.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 26 22 52
+
+   * - Run
+     - First attempt (CI)
+     - Second attempt
+   * - dc_neg, ff_1v32_125c
+     - stopped after 28 cycles
+     - finished all 121 cycles: error_pct 0.000 %, 341 points and 1,524 Newton iterations a cycle, 64.6 CPU-min
+       (ngspice's analysis time)
+   * - dc_neg, tt_1v20_27c, sample 1
+     - stopped after 46 cycles
+     - past its first stop (29 CPU-min, no stop), not finished when these records were written
+   * - dc_pos, ff_1v32_125c
+     - stopped after 68 cycles
+     - 29 CPU-min without a stop, short of the first stop's point; not finished when these records were written
+   * - dc_neg, tt_1v20_27c, sample 2
+     - stopped after 116 cycles
+     - 20 CPU-min without a stop; not finished when these records were written
+   * - dc_pos, ss_1v08_m40c
+     - stopped after 110 cycles
+     - 20 CPU-min without a stop; not finished when these records were written
