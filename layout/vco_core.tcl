@@ -356,6 +356,12 @@ proc cell_draw {name width top} {
         set ys [lsort -real $ys]
         vwire metal2 $x [lindex $ys 0] [lindex $ys end]
     }
+
+    # the cell's extent, for placing it at the level above
+    global cellbox cellw
+    select top cell
+    set cellbox($name) [box values]
+    set cellw($name) $width
 }
 
 # A MIM cap sits over a channel: its bottom plate lands on the C2 net's track by
@@ -469,11 +475,7 @@ proc stage_cell {name dummy} {
     }]
     cap_draw CS
     cell_draw $name $width $top
-    global wells cellbox
-    global cellw mintracks tracks
-    select top cell
-    set cellbox($name) [box values]
-    set cellw($name) $width
+    global wells mintracks tracks
     if {$dummy} { return $width }
     array set mintracks [array get tracks]
     lassign [lindex $wells 0] stagepins(well1) stagepins(well2)
@@ -691,9 +693,6 @@ proc vtoi_cell {name} {
     set sidebase [expr {$dev([lindex $rowinfo(N,insts) 0],y) + 0.5}]
     set vtoipins(side) $sidebase
     cell_draw $name $width $top
-    select top cell
-    set cellbox($name) [box values]
-    set cellw($name) $width
     set vtoipins(top) $top
     return $width
 }
@@ -777,9 +776,6 @@ proc ref_cell {name} {
     set sidebase [expr {$dev([lindex $rowinfo(R,insts) 0],y) + 1.0}]
     set refpins(side) $sidebase
     cell_draw $name $width $top
-    select top cell
-    set cellbox($name) [box values]
-    set cellw($name) $width
     set refpins(top) $top
     return $width
 }
