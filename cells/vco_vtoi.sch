@@ -271,11 +271,11 @@ C {lab_pin.sym} 1460 1890 0 0 {name=l155 lab=VSC}
 C {lab_pin.sym} 1420 1920 0 0 {name=l156 lab=G}
 C {lab_pin.sym} 1460 1950 0 0 {name=l157 lab=SK}
 C {lab_pin.sym} 1460 1920 0 0 {name=l158 lab=VSS}
-C {sg13g2_pr/cap_cmim.sym} 1800 1920 0 0 {name=CA model=cap_cmim w=15.0e-6 l=15.0e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1800 1920 0 0 {name=CA model=cap_cmim w=16.5e-6 l=16.5e-6 m=1 spiceprefix=X}
 T {switched at PHI1; swing = I0/(fs (CA + CB)), so f0 goes as (CA + CB)/CS} 1840 1810 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1800 1890 0 0 {name=l159 lab=TA}
 C {lab_pin.sym} 1800 1950 0 0 {name=l160 lab=VSS}
-C {sg13g2_pr/cap_cmim.sym} 0 2240 0 0 {name=CB model=cap_cmim w=15.0e-6 l=15.0e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 0 2240 0 0 {name=CB model=cap_cmim w=16.5e-6 l=16.5e-6 m=1 spiceprefix=X}
 T {as CA, at PHI2} 40 2130 0 0 0.2 0.2 {}
 C {lab_pin.sym} 0 2210 0 0 {name=l161 lab=TB}
 C {lab_pin.sym} 0 2270 0 0 {name=l162 lab=VSS}

@@ -810,8 +810,16 @@ inl_pct 2.26 % and f0 4.22 MHz. No other bench of the modulator was run on the e
    -37.5 mV. Fix: one link zone on the right, next to the switches of the swing reference (PHI1 to PHI2
    14 fF, PDB 154 fF), with the longer kick and bias bus of 7.11.
 
-7.15 Wake at ff on the extracted core, open
+7.15 Wake at ff on the extracted core
    Cause: the drawn ring runs slower (f0 4.77 MHz at the end of the wake run at ff against 5.92 on the
    schematic), and the CI run with the extracted core read wake 0.881 / 0.758 / 1.020 us at tt / ss / ff, so the
-   row that the schematic met (0.968 us at ff) now misses at ff. The VCO frequency settles last. Fix: none yet;
-   the ring wiring of 7.11 and the swing-reference caps are the levers.
+   row that the schematic met (0.968 us at ff) now misses at ff. The VCO frequency settles last: at ff it starts
+   near 30 MHz, undershoots to 20 % below its final value 0.5 us after release, and climbs back with the time
+   constant of the swing reference's hold cap CF against the switched CA and CB. Fix: CA and CB 16.5 um square
+   in place of 15.0 (21 % more charge a packet, in the schematic and the drawn core), which shortens that time
+   constant and lowers the swing. On the extracted core (signoff sim vco and wake, three corners, 2026-12-21):
+   wake 0.862 / 0.766 / 0.971 us at tt / ss / ff; f0 4.77 / 3.14 / 5.59 MHz, loop gain 0.90 / 0.68 / 0.89,
+   inl_pct 0.57 / 5.28 / 1.52 %, fmax 9.38 / 6.47 / 10.26 MHz (was f0 4.22 / 2.99 / 4.88 MHz, loop gain 0.76 /
+   0.68 / 0.75, inl_pct 2.26 / 5.35 / 1.58 %). At ss the frequency barely moves with CA and CB (5 %), so the ss
+   loop gain and linearity stay open (6.2); at ff the ceiling at +75 mV now passes fs/2, outside the input range
+   that the modulator uses.

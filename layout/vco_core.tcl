@@ -743,7 +743,7 @@ proc ref_cell {name} {
     ]
     for {set k 0} {$k < 8} {incr k} { lappend rrow [segment RF $k 23.76 $rf] }
 
-    set caps {CA 15.0 TA CB 15.0 TB CF 28.9 VSC CF2 18.3 VSW}
+    set caps {CA 16.5 TA CB 16.5 TB CF 28.9 VSC CF2 18.3 VSW}
     set where [channels [list res $rrow]]
     foreach {inst size top} $caps {
         foreach net [list $top VSS] {
