@@ -584,6 +584,26 @@ diagnosis only, and no figure of a row comes from it. Cycle counts start at the 
    change raised the rate is not known. A retry that starts after about 100 cycles cannot finish inside the
    limit. The second attempts of the five runs were started by hand from their run folders; see the long runs.
 
+5.21 Where the DC runs stopped
+   Cause, narrowed: the five stops of 5.20 fell 4.2 ns after a CLK rise at ff, 5.3 ns at tt and 7.8 ns at ss,
+   where phase 1 starts at each corner, and each failing step began 0.27 to 0.35 ns after a point of the comb,
+   the third step after it, grown to 0.15 to 0.2 ns. All five ended at a step of 1.25e-21 s, an eighth of
+   ngspice's smallest step, so the last solve at that smallest step failed as well. The same deck on the
+   installed ngspice stops again at 1,514.218 ns with the same output. Builds of the ngspice sources with a log of
+   every Newton iteration, made outside the project (the 45 sources with gcc 12 and with gcc 14, and a later
+   development version), all ran through that instant, so the failing solve itself was not seen. The log of the
+   later version over the first 30 cycles shows, every cycle at ff, solves of 20 to 26 iterations at the
+   start of phase 1 with the largest updates on the gates of the DAC2 switch drivers (GNN, GPN, GNP) and the
+   bootstrap nodes (X, MID, GATE), 14 to 23 iterations on the DAC1 gates 1 ns after the rise, and up to 30 on the
+   bootstrap node X 1 ns after the CLK fall. Fix: the comb after each CLK rise is twice as dense (every 0.25 ns
+   from 2.75 to 9.25 ns), so the steps over the start of phase 1 stay near 0.1 ns; a run that still stops is
+   repeated once with trtol 7, and the DC runs' limit is 100 minutes, so that CI ends within its two hours. The
+   ten DC runs with the denser comb, CA and CB of 16.5 um and the extracted core
+   (signoff sim dc_pos dc_neg, all at once on eight cores) all finished at the first attempt: 335 to 352 points
+   and 1,511 to 1,558 Newton iterations a cycle, 50.7 to 52.1 CPU-min a run, against 290 to 295 points and 1,392
+   to 1,451 iterations with the comb every 0.5 ns. Ten runs without a stop do not show that the cause is gone,
+   which stays open.
+
 6 Crossings
 ===========
 

@@ -419,3 +419,63 @@ core, 2026-12-21, on a machine that ran CI and these runs together). The table b
    * - dc_pos, ss_1v08_m40c
      - stopped after 110 cycles
      - 20 CPU-min without a stop; not finished when these records were written
+
+The four second attempts that had not finished were ended with the session that ran them, before they reached
+the end of their runs; what they would have read is not known. Section 5 gives the ten runs with the comb that
+replaced both attempts' combs.
+
+5 DC runs with the denser comb after the rise
+=============================================
+
+``signoff sim signoff/meadow_tally.toml dc_pos dc_neg -j 10`` with the comb every 0.25 ns after each CLK rise,
+CA and CB of 16.5 um and the extracted VCO core (schematic elsewhere), the ten runs at once on eight cores,
+2026-12-21 (README run R16). Every run finished its 121 cycles at the first attempt.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 16 16 34
+
+   * - Run
+     - error_pct
+     - power
+     - cost
+   * - dc_pos, tt_1v20_27c
+     - 0.000 %
+     - 0.593 mW
+     - 352 points, 1,542 iterations a cycle, 51.9 CPU-min
+   * - dc_pos, ss_1v08_m40c
+     - -0.125 %
+     - 0.499 mW
+     - 335 points, 1,516 iterations a cycle, 50.8 CPU-min
+   * - dc_pos, ff_1v32_125c
+     - +0.125 %
+     - 0.704 mW
+     - 342 points, 1,531 iterations a cycle, 51.5 CPU-min
+   * - dc_pos, tt_1v20_27c, sample 1
+     - 0.000 %
+     - 0.607 mW
+     - 352 points, 1,558 iterations a cycle, 52.1 CPU-min
+   * - dc_pos, tt_1v20_27c, sample 2
+     - -0.625 %
+     - 0.586 mW
+     - 348 points, 1,520 iterations a cycle, 51.2 CPU-min
+   * - dc_neg, tt_1v20_27c
+     - -0.250 %
+     - 0.593 mW
+     - 352 points, 1,528 iterations a cycle, 51.4 CPU-min
+   * - dc_neg, ss_1v08_m40c
+     - +0.250 %
+     - 0.489 mW
+     - 336 points, 1,515 iterations a cycle, 50.8 CPU-min
+   * - dc_neg, ff_1v32_125c
+     - -0.250 %
+     - 0.704 mW
+     - 341 points, 1,523 iterations a cycle, 51.4 CPU-min
+   * - dc_neg, tt_1v20_27c, sample 1
+     - -0.375 %
+     - 0.601 mW
+     - 350 points, 1,532 iterations a cycle, 51.7 CPU-min
+   * - dc_neg, tt_1v20_27c, sample 2
+     - -1.000 %
+     - 0.576 mW
+     - 348 points, 1,511 iterations a cycle, 50.7 CPU-min

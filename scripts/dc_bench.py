@@ -39,13 +39,16 @@ BITS = [f"therm{i}" for i in range(7)] + [f"code{i}" for i in range(8)]
 # DAC drivers, the bootstrap switches and the rails switch on it until about 9 ns at ss. Each breakpoint restarts
 # the time step small, so no kit-cell edge there falls inside a long step: the OSDI models have no voltage
 # limiting, so a long step across such an edge sends Newton away, and ngspice retries from the diverged iterate.
-COMB = {"rise": ((2.75e-9, 9.25e-9, 0.5e-9),), "fall": ((2.75e-9, 9.25e-9, 0.5e-9),)}
+# After the rise the comb is twice as dense: phase 1 starts there (4.2 ns at ff, 5.3 at tt, 7.8 at ss), and every
+# DAC driver and both bootstrap switches move at once. With a point every 0.5 ns, the last step before the next
+# comb point grew to 0.15 to 0.2 ns over that edge, and that is where the runs stopped (design notes 5.20, 5.21).
+COMB = {"rise": ((2.75e-9, 9.25e-9, 0.25e-9),), "fall": ((2.75e-9, 9.25e-9, 0.5e-9),)}
 
-# A run that ngspice stops with 'timestep too small' is simulated again from the start, once, with the steps
-# after each CLK rise held shorter. The stops fall 4 to 8 ns after a rise (design notes 5.17) and move with any
-# change of the step sequence, so the second run passes them; both runs count in the printed cost.
-RETRY_COMB = {"rise": ((2.75e-9, 9.25e-9, 0.25e-9),), "fall": COMB["fall"]}
-RETRY_XTRTOL = 14
+# A run that ngspice stops with 'timestep too small' is simulated again from the start, once, with trtol 7 in
+# place of 14: a stop moves with any change of the step sequence (design notes 5.17, 5.20), and both runs count
+# in the printed cost.
+RETRY_COMB = COMB
+RETRY_XTRTOL = 7
 
 # PD falls at WAKE; the header then raises the switched rail and every standard cell powers up at once, so the
 # PD source carries a comb of its own over the first nanoseconds after it.

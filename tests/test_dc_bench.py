@@ -45,17 +45,15 @@ def test_clock_edges_levels_and_comb():
     assert all(level(t) is False for t in after_fall)
 
 
-def test_retry_comb_is_denser_after_the_rise_only():
-    first = dc_bench.clock_points(60e-9)
-    retry = dc_bench.clock_points(60e-9, dc_bench.RETRY_COMB)
+def test_comb_is_denser_after_the_rise_than_after_the_fall():
+    points = dc_bench.clock_points(60e-9)
 
-    def count(points, start, end):
+    def count(start, end):
         return sum(1 for time, _ in points if start < time < end)
 
-    # 14 corners after the rise at 0.5 ns spacing, 27 at 0.25 ns; the same 14 after the fall
-    assert count(first, 10.3e-9, 34.9e-9) == 14
-    assert count(retry, 10.3e-9, 34.9e-9) == 27
-    assert count(first, 35.3e-9, 59.9e-9) == count(retry, 35.3e-9, 59.9e-9) == 14
+    # 27 corners after the rise at 0.25 ns spacing (2.75 to 9.25 ns), 14 after the fall at 0.5 ns
+    assert count(10.3e-9, 34.9e-9) == 27
+    assert count(35.3e-9, 59.9e-9) == 14
 
 
 def test_cost_per_cycle():

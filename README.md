@@ -25,16 +25,16 @@ where k is the number of ones in THERM and count the number of ones in CODE.
 The table below gives the third transistor-level cut. Every block bench takes its bias from the bias cell and its
 load from the next stage, and the whole-modulator runs hold every analog block as transistors with the logic and
 sampler event driven (section 4). Every figure comes from the schematic, from the bench and corner named, in the
-runs listed at the end of section 5, except the rows of the vco bench, which come from the extraction of the drawn
-VCO core (run R14). Rows that are not met, or not measured, are listed
+runs listed at the end of section 5. Every bench that holds the VCO core simulates the extraction of the drawn core
+(C only), with CA and CB of 16.5 um (runs R15 and later). Rows that are not met, or not measured, are listed
 in signoff/pending with their reasons.
 
 | Row (limit) | tt_1v20_27c | ss_1v08_m40c | ff_1v32_125c | Bench | Run | Status |
 |---|---|---|---|---|---|---|
-| dc_pos_typical, dc_pos (within +/-1 % of span) | -0.125 % | stopped after 110 cycles | stopped after 68 cycles | dc_pos | CI | dc_pos_typical met, dc_pos not measured (design notes 5.20) |
-| dc_neg_typical, dc_neg (within +/-1 % of span) | -0.125 % | +0.125 % | stopped after 28 cycles | dc_neg | CI | dc_neg_typical met, dc_neg not measured |
-| dc_pos_mismatch, dc_neg_mismatch (2 samples at tt) | dc_pos 0.000 and -0.500 %; dc_neg stopped after 46 and 116 cycles | | | dc_pos, dc_neg | CI | dc_pos_mismatch met, dc_neg_mismatch not measured |
-| power (at most 1.2 mW, tt) | 0.602 mW | | | dc_pos | CI | met |
+| dc_pos_typical, dc_pos (within +/-1 % of span) | 0.000 % | -0.125 % | +0.125 % | dc_pos | R16 | met |
+| dc_neg_typical, dc_neg (within +/-1 % of span) | -0.250 % | +0.250 % | -0.250 % | dc_neg | R16 | met |
+| dc_pos_mismatch, dc_neg_mismatch (2 samples at tt) | dc_pos 0.000 and -0.625 %; dc_neg -0.375 and -1.000 % | | | dc_pos, dc_neg | R16 | met; dc_neg sample 2 on the bound |
+| power (at most 1.2 mW, tt) | 0.593 mW | | | dc_pos | R16 | met |
 | pd_current (at most 2 uA, ff) | 0.013 uA | 0.0019 uA | 1.62 uA | idle | R13, CI | met (stretch of 0.5 uA missed) |
 | sampling_cap (at least 0.5 pF) | 1.008 pF | 1.099 pF | 0.912 pF | frontend | CI | met |
 | input_switch (at most 0.01 %) | 0.00040 % | 0.0072 % | 0.00084 % | frontend | CI | met |
@@ -42,8 +42,8 @@ in signoff/pending with their reasons.
 | ota_phase_margin (at least 60 deg, phi1 and phi2) | 68.7, 83.3 | 68.6, 82.5 | 69.1, 82.5 | ota | CI | met |
 | ota_cm_phase_margin (at least 60 deg, phi1 and phi2) | 90.1, 89.0 | 88.1, 75.7 | 91.1, 91.6 | ota | CI | met |
 | ota_offset (sigma at most 1 mV, 30 samples) | 0.613 mV | | | ota_offset | CI | met |
-| vco_linearity (at most 1 %) | 2.26 % | 5.35 % | 1.58 % | vco | R14, CI | missed, pending |
-| wake (at most 1 us) | 0.881 us | 0.758 us | 1.020 us | wake | CI | missed at ff on the extracted core (0.832 / 0.593 / 0.968 us on the schematic core, R9; design notes 7.15) |
+| vco_linearity (at most 1 %) | 0.57 % | 5.28 % | 1.52 % | vco | R15 | met at tt, missed at ss and ff, pending |
+| wake (at most 1 us) | 0.862 us | 0.766 us | 0.971 us | wake | R15 | met (1.020 us at ff with CA and CB of 15 um, design notes 7.15) |
 | bias_startup (at least 1 uA, 10 us and 1 ms ramps) | 11.07 uA | 11.08 uA | 10.08 uA | startup | R11 | met |
 | sndr, model_agreement, logic, flow rows | | | | | | not built, pending |
 
@@ -56,19 +56,19 @@ Further figures of the same runs follow. They are printed by the benches but jud
 
 | Figure | tt_1v20_27c | ss_1v08_m40c | ff_1v32_125c | Bench | Run |
 |---|---|---|---|---|---|
-| NB copy of the bias cell | 11.07 uA | 11.08 uA | 10.08 uA | wake | CI |
+| NB copy of the bias cell | 11.07 uA | 11.08 uA | 10.08 uA | wake | R15 |
 | VCMI | 0.300 V | 0.288 V | 0.290 V | ota (operating point) | R5 |
 | OTA and CMFB power | 307 uW | 246 uW | 341 uW | ota_offset | R5 |
 | OTA phi2 time constant | 2.76 ns | 2.58 ns | 3.29 ns | ota | R5 |
 | OTA input noise, 10 Hz to 100 kHz (estimate from .noise) | 13.6 uV | 11.9 uV | 15.8 uV | ota | R5 |
 | V-to-I input capacitance a side, AC at the operating point | 82.4 fF | 79.4 fF | 86.8 fF | scratch deck | R9 |
 | DAC2-to-DAC1 unit charge ratio | 1.00002 | 0.99987 | 0.99860 | frontend | CI |
-| VCO f0 | 4.22 MHz | 2.99 MHz | 4.88 MHz | vco | R14 |
-| VCO Kv (fit over +/-50 mV), Kv/f0 | 53.3 MHz/V, 12.6 /V | 47.8 MHz/V, 16.0 /V | 52.7 MHz/V, 10.8 /V | vco | R14 |
-| Loop gain a g | 0.76 | 0.68 | 0.75 | vco | R14 |
-| VCO frequency at +75 mV (ceiling) | 8.17 MHz | 6.37 MHz | 8.84 MHz | vco | R14 |
-| VCO core and sampler power | 109 and 12 uW | 78 and 8 uW | 147 and 19 uW | vco | R14 |
-| VCO core under PD, CLKS and PHI1E running | 0.0008 uA | 0.00004 uA | 0.149 uA | wake | R9 |
+| VCO f0 | 4.77 MHz | 3.14 MHz | 5.59 MHz | vco | R15 |
+| VCO Kv (fit over +/-50 mV), Kv/f0 | 63.0 MHz/V, 13.2 /V | 48.1 MHz/V, 15.3 /V | 62.4 MHz/V, 11.2 /V | vco | R15 |
+| Loop gain a g | 0.90 | 0.68 | 0.89 | vco | R15 |
+| VCO frequency at +75 mV (ceiling) | 9.38 MHz | 6.47 MHz | 10.26 MHz | vco | R15 |
+| VCO core and sampler power | 107 and 12 uW | 78 and 7 uW | 142 and 20 uW | vco | R15 |
+| VCO core under PD, CLKS and PHI1E running | 0.0006 uA | under 0.0001 uA | 0.149 uA | wake | R15 |
 | Comparator offset sigma, comparators 0 and 6, ten seeds | 5.8 mV | | | flash | R4 |
 | Flash decision time at 12.5 mV overdrive | 0.573 ns | 1.028 ns | 0.420 ns | flash | R13 |
 | Power control alone: PD current from VDD, CLK running | 0.003 uA | 0.001 uA | 0.49 uA | power_ctl | R4 |
@@ -89,14 +89,15 @@ difference.
 | VCM, VREFP and VREFN pins | 0.058 uA |
 | Total (ipd_ua) | 1.622 uA |
 
-In the CI run with the drawn VCO core, five of the ten DC runs stopped with 'timestep too small' 4 to 8 ns after a
-CLK rise (design notes 5.20), so dc_pos, dc_neg and dc_neg_mismatch were not measured, and wake missed at ff;
-every other row of the whole modulator that is built is met. On its schematic
-the VCO core with its switched-capacitor swing reference met the loop-gain window at every corner (0.95 / 0.81 /
-0.93), read 1.20 / 0.66 / 2.15 % of INL at tt / ss / ff and kept an f0 spread of -21 to +20 % (design notes 3.21
-and 3.22). Drawn and extracted, its ring nodes carry 33 to 72 fF of wiring, so f0 falls by 14 to 24 %, the loop
-gain to 0.68 to 0.76 and the INL rises at every corner (design notes 7.11, R14). The wake and dc rows above were
-last run on the schematic core. Section 5 gives the cost of the runs.
+With the drawn VCO core, CA and CB of 16.5 um and a comb every 0.25 ns after each CLK rise, all ten DC runs finish
+(run R16) and every row of the whole modulator that is built is met. Sample 2 of the mismatch runs reads -0.625 %
+at +half scale and -1.000 % at -half scale, an offset of about -0.8 % of span that no other run shows; the
+second sits on the row's bound. On its schematic the VCO core with its switched-capacitor swing reference met the
+loop-gain window at every corner (0.95 / 0.81 / 0.93), read 1.20 / 0.66 / 2.15 % of INL at tt / ss / ff and kept
+an f0 spread of -21 to +20 % (design notes 3.21 and 3.22). Drawn and extracted, its ring nodes carry 33 to 72 fF
+of wiring, which lowered f0 by 14 to 24 % (design notes 7.11, R14); CA and CB of 16.5 um bring f0 and the loop
+gain back at tt and ff, while at ss the frequency hardly follows them (design notes 7.15, R15). Section 5 gives
+the cost of the runs.
 
 The block benches were also run once at seven crossings of process, supply, temperature and passives outside
 the locked corners (section 2, `make crossings`). There vco_linearity and wake miss at some crossings
@@ -196,40 +197,35 @@ its cost. ngspice sets trtol to 1 as soon as a circuit holds an XSPICE instance,
 every run that tried event-driven logic, so the DC deck sets xtrtol to 14 (design notes 5.12). The logic and
 sampler leave 1,094 MOS out of the transistor netlist, which halves the time of a Newton iteration, and the
 sampler's flops no longer regenerate from an asynchronous phase edge inside a time step (5.13). The CLK source
-carries breakpoint combs every 0.5 ns from 2.75 to 9.25 ns after each edge, the largest step is 1 ns, and every
-run prints its points, rejected points, Newton iterations and CPU time a cycle and writes a histogram of its points
-over the cycle (points.txt in its run folder). A run that ngspice stops with 'timestep too small' is simulated once more from the
-start with a comb every 0.25 ns after each CLK rise, and prints attempts = 2 with the CPU time of both (design
-notes 5.20).
+carries breakpoint combs from 2.75 to 9.25 ns after each edge, every 0.25 ns after the rise, where phase 1
+starts, and every 0.5 ns after the fall; the largest step is 1 ns, and every run prints its points, rejected
+points, Newton iterations and CPU time a cycle and writes a histogram of its points over the cycle (points.txt in
+its run folder). A run that ngspice stops with 'timestep too small' is simulated once more from the start with
+trtol 7, and prints attempts = 2 with the CPU time of both (design notes 5.20, 5.21).
 
-The table below gives the cost of each run of the CI run. CI starts the ten runs at once with half as many jobs
-again as cores, so each ran on about two thirds of a core; the CPU figures count its own time only.
+The table below gives the cost of each DC run of run R16: the ten runs at once on eight cores, about 0.8 of a
+core each, 64 to 68 minutes of wall time; the CPU figures count each run's own time only.
 
-| Run (CI) | cycles after wake | accepted points a cycle | rejected points a cycle | Newton iterations a cycle | CPU-s a cycle | CPU-min |
+| Run (R16) | cycles after wake | accepted points a cycle | rejected points a cycle | Newton iterations a cycle | CPU-s a cycle | CPU-min |
 |---|---|---|---|---|---|---|
-| dc_pos, tt_1v20_27c | 121 | 299 | 49 | 1,538 | 25.2 | 51.7 |
-| dc_pos, ss_1v08_m40c | 121 | 285 | 34 | 1,433 | 23.3 | 47.8 |
-| dc_pos, ff_1v32_125c | 121 | 295 | 44 | 1,496 | 24.4 | 50.0 |
-| dc_pos, tt_1v20_27c, sample 1 | 121 | 296 | 43 | 1,499 | 24.5 | 50.3 |
-| dc_pos, tt_1v20_27c, sample 2 | 121 | 299 | 45 | 1,517 | 24.8 | 50.9 |
-| dc_neg, tt_1v20_27c | 121 | 299 | 49 | 1,537 | 25.1 | 51.5 |
-| dc_neg, ss_1v08_m40c | 121 | 286 | 34 | 1,427 | 23.2 | 47.6 |
-| dc_neg, ff_1v32_125c | 121 | 297 | 44 | 1,504 | 24.6 | 50.4 |
-| dc_neg, tt_1v20_27c, sample 1 | 121 | 294 | 41 | 1,463 | 24.0 | 49.3 |
-| dc_neg, tt_1v20_27c, sample 2 | 121 | 297 | 44 | 1,502 | 24.4 | 50.1 |
+| dc_pos, tt_1v20_27c | 121 | 352 | 37 | 1,542 | 25.3 | 51.9 |
+| dc_pos, ss_1v08_m40c | 121 | 335 | 28 | 1,516 | 24.8 | 50.8 |
+| dc_pos, ff_1v32_125c | 121 | 342 | 33 | 1,531 | 25.1 | 51.5 |
+| dc_pos, tt_1v20_27c, sample 1 | 121 | 352 | 35 | 1,558 | 25.4 | 52.1 |
+| dc_pos, tt_1v20_27c, sample 2 | 121 | 348 | 35 | 1,520 | 25.0 | 51.2 |
+| dc_neg, tt_1v20_27c | 121 | 352 | 35 | 1,528 | 25.1 | 51.4 |
+| dc_neg, ss_1v08_m40c | 121 | 336 | 30 | 1,515 | 24.8 | 50.8 |
+| dc_neg, ff_1v32_125c | 121 | 341 | 32 | 1,523 | 25.1 | 51.4 |
+| dc_neg, tt_1v20_27c, sample 1 | 121 | 350 | 34 | 1,532 | 25.2 | 51.7 |
+| dc_neg, tt_1v20_27c, sample 2 | 121 | 348 | 34 | 1,511 | 24.7 | 50.7 |
 
-These figures count the whole run, wake included. Every run finished its cycles, at 47.6 to 51.7 CPU-min against
-the budget of 30 CPU-min a run; a Newton iteration costs about 17 ms on the 1,249 MOS of the run, and a cycle
-needs about 1,430 to 1,540 of them. Before the VCO core's swing reference was taken, runs with the same settings
-stopped with 'timestep too small' after 55 to 108 cycles, 4 to 8 ns after a CLK rise (design notes 5.17, run R10),
-so such a stop can return with any change of the netlist.
-
-The table above is from the CI run before the VCO core was drawn. The CI run with the drawn core took 87
-minutes on eight cores, the two configurations side by side. Its five finished DC runs took 47.7 to 50.2 CPU-min
-at 23.4 to 24.5 CPU-s and 1,392 to 1,451 Newton iterations a cycle, and its five stopped runs 11.8 to 48.0 CPU-min
-before their stops. It ended with SIGNOFF OPEN for the VCO core (DRC, LVS, extraction and its planted fault
-passed) and SIGNOFF FAIL for the modulator (the DC stops, wake at ff, and the start-up fault, which cannot show
-against a wake row that already fails).
+These figures count the whole run, wake included. Every run finished its cycles at the first attempt, at 50.7 to
+52.1 CPU-min against the budget of 30 CPU-min a run; a cycle needs about 1,510 to 1,560 Newton iterations of
+about 16 ms each. The denser comb after the rise added about 50 points and 7 % of the iterations a cycle to the
+runs of the CI run with the comb every 0.5 ns, where five of the ten runs stopped with 'timestep too small' 4.2 to
+7.8 ns after a CLK rise (design notes 5.20, 5.21); before the VCO core's swing reference was taken, runs stopped
+at the same place after 55 to 108 cycles (design notes 5.17, run R10), so such a stop can return with any change
+of the netlist.
 
 The runs named in this README are these.
 
@@ -244,6 +240,8 @@ The runs named in this README are these.
 | R12 | `signoff sim signoff/meadow_tally.toml pd_exit --corner tt_1v20_27c` (make pd-exit) after CI, 2026-12-21 | PD exit on transistors, doc/long_runs.rst |
 | R13 | `signoff sim signoff/meadow_tally.toml idle` at the three corners, `flash` at the three corners before and after the power-down changes, `frontend` at the three corners after them (and at tt before), `wake` at tt, and a scratch deck from scripts/dc_bench.py of 14 cycles at tt, after CI, 2026-12-21 | pd_current and its shares, flash decision, front-end rows |
 | R14 | `signoff run signoff/vco_core.toml` (DRC, LVS, C-only extraction and the vco bench at the three corners on the extracted core) and `signoff sim signoff/meadow_tally.toml vco --corner tt_1v20_27c`, with the layout as committed, on a machine running about eight simulations, 2026-12-21 | drawn VCO core, vco rows |
+| R15 | `signoff sim signoff/meadow_tally.toml vco wake` at the three corners on the extracted core with CA and CB of 16.5 um, and `signoff run signoff/vco_core.toml` (DRC 0, LVS match, extraction, vco bench: 0.57 / 5.26 / 1.52 %), on a machine running about seven simulations, 2026-12-21 | vco and wake rows, VCO figures |
+| R16 | `signoff sim signoff/meadow_tally.toml dc_pos dc_neg -j 10` (the ten DC runs at once on 8 cores) with the comb every 0.25 ns after each CLK rise and CA and CB of 16.5 um, 2026-12-21 | dc rows, power, run cost |
 
 ## 6 Planted faults
 
