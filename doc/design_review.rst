@@ -174,8 +174,9 @@ what covers each now, and plainly where that is not built yet.
      - serious
      - Breakpoint combs on the CLK source after each edge, a VCO core with no regenerative node, and the logic and
        sampler event driven in the DC runs (d_cosim), so no flop samples an asynchronous phase edge at transistor
-       level (design notes, section 5). Every DC run of CI finished its 121 cycles; with the previous VCO core
-       some runs stopped after 55 to 108 cycles where phase 1 starts (design notes 5.17).
+       level (design notes, section 5). With the drawn VCO core, five of ten runs stopped where phase 1 starts
+       until the comb after each CLK rise was made twice as dense; since then every DC run of CI finishes its 121
+       cycles (design notes 5.17, 5.20, 5.21).
      - dc_pos and dc_neg at every corner and sample in CI: met; sim:newton_stall in signoff/pending. The runs
        print points, rejections, iterations and CPU a cycle.
    * - 11
@@ -183,8 +184,8 @@ what covers each now, and plainly where that is not built yet.
      - serious
      - The DC deck no longer simulates twice. The point doubling with XSPICE came from ngspice cutting trtol to 1
        for any XSPICE instance; the DC runs set xtrtol (design notes 5.12), and the logic and sampler run event
-       driven (1,094 MOS out of the run). DAC unit drivers trimmed to their tie-offs. A cycle at tt costs about
-       24 CPU-s, about 50 CPU-min a run, and CI runs the ten runs in one round.
+       driven (1,094 MOS out of the run). DAC unit drivers trimmed to their tie-offs. A cycle costs about 25
+       CPU-s, about 51 to 55 CPU-min a run, and CI runs the ten runs in one round (96.6 minutes in all).
      - points_per_cycle, iterations_per_cycle and cpu_s_per_cycle of every dc run; README section 5; budget:cpu and
        budget:transistors in signoff/pending.
    * - 12

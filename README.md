@@ -31,10 +31,10 @@ in signoff/pending with their reasons.
 
 | Row (limit) | tt_1v20_27c | ss_1v08_m40c | ff_1v32_125c | Bench | Run | Status |
 |---|---|---|---|---|---|---|
-| dc_pos_typical, dc_pos (within +/-1 % of span) | 0.000 % | -0.125 % | +0.125 % | dc_pos | R16 | met |
-| dc_neg_typical, dc_neg (within +/-1 % of span) | -0.250 % | +0.250 % | -0.250 % | dc_neg | R16 | met |
-| dc_pos_mismatch, dc_neg_mismatch (2 samples at tt) | dc_pos 0.000 and -0.625 %; dc_neg -0.375 and -1.000 % | | | dc_pos, dc_neg | R16 | met; dc_neg sample 2 on the bound |
-| power (at most 1.2 mW, tt) | 0.593 mW | | | dc_pos | R16 | met |
+| dc_pos_typical, dc_pos (within +/-1 % of span) | 0.000 % | -0.125 % | +0.125 % | dc_pos | R16, CI | met |
+| dc_neg_typical, dc_neg (within +/-1 % of span) | -0.250 % | +0.250 % | -0.250 % | dc_neg | R16, CI | met |
+| dc_pos_mismatch, dc_neg_mismatch (2 samples at tt) | dc_pos 0.000 and -0.625 %; dc_neg -0.375 and -1.000 % | | | dc_pos, dc_neg | R16, CI | met; dc_neg sample 2 on the bound |
+| power (at most 1.2 mW, tt) | 0.593 mW | | | dc_pos | R16, CI | met |
 | pd_current (at most 2 uA, ff) | 0.013 uA | 0.0019 uA | 1.62 uA | idle | R13, CI | met (stretch of 0.5 uA missed) |
 | sampling_cap (at least 0.5 pF) | 1.008 pF | 1.099 pF | 0.912 pF | frontend | CI | met |
 | input_switch (at most 0.01 %) | 0.00040 % | 0.0072 % | 0.00084 % | frontend | CI | met |
@@ -42,8 +42,8 @@ in signoff/pending with their reasons.
 | ota_phase_margin (at least 60 deg, phi1 and phi2) | 68.7, 83.3 | 68.6, 82.5 | 69.1, 82.5 | ota | CI | met |
 | ota_cm_phase_margin (at least 60 deg, phi1 and phi2) | 90.1, 89.0 | 88.1, 75.7 | 91.1, 91.6 | ota | CI | met |
 | ota_offset (sigma at most 1 mV, 30 samples) | 0.613 mV | | | ota_offset | CI | met |
-| vco_linearity (at most 1 %) | 0.57 % | 5.28 % | 1.52 % | vco | R15 | met at tt, missed at ss and ff, pending |
-| wake (at most 1 us) | 0.862 us | 0.766 us | 0.971 us | wake | R15 | met (1.020 us at ff with CA and CB of 15 um, design notes 7.15) |
+| vco_linearity (at most 1 %) | 0.57 % | 5.28 % | 1.52 % | vco | R15, CI | met at tt, missed at ss and ff, pending |
+| wake (at most 1 us) | 0.862 us | 0.766 us | 0.971 us | wake | R15, CI | met (1.020 us at ff with CA and CB of 15 um, design notes 7.15) |
 | bias_startup (at least 1 uA, 10 us and 1 ms ramps) | 11.07 uA | 11.08 uA | 10.08 uA | startup | R11 | met |
 | sndr, model_agreement, logic, flow rows | | | | | | not built, pending |
 
@@ -227,6 +227,13 @@ runs of the CI run with the comb every 0.5 ns, where five of the ten runs stoppe
 at the same place after 55 to 108 cycles (design notes 5.17, run R10), so such a stop can return with any change
 of the netlist.
 
+The CI run of this tree on a clean clone (commit 6bdb981, empty HOME, the two configurations side by side on
+eight cores) took 96.6 minutes and ended with SIGNOFF OPEN for both configurations: every built row of the
+modulator met or pending, every planted fault caught except startup_removed_bias_startup (section 6), and for the
+VCO core DRC 0, LVS match, extraction and its planted fault passed. Its ten DC runs read the figures of R16
+again, at 53.3 to 55.3 CPU-min and 83 to 84 minutes of wall time each (539.8 CPU-min in all); the CPU time of
+the whole run was not measured.
+
 The runs named in this README are these.
 
 | Run | Command | What it covers |
@@ -251,11 +258,11 @@ into a failing one.
 
 | Fault | Configuration | Slip | Must fail | Result |
 |---|---|---|---|---|
-| startup_removed_wake | meadow_tally | bias start-up device MN4 removed | wake | caught in its own runs: 2.0 us or more at tt (the bias never starts after PD), 1.108 us at ff |
+| startup_removed_wake | meadow_tally | bias start-up device MN4 removed | wake | caught in CI: 2.0 us or more (a lower bound: the bias never starts after PD) at tt and ss, 1.122 us at ff |
 | startup_removed_bias_startup | meadow_tally | the same | bias_startup | not caught: both supply ramps start the cell without MN4 (design notes 3.26), listed in signoff/pending |
-| pd_domain_powered | meadow_tally | header gate inverter fed from PD in place of PDB, so the switched domain stays powered under PD | pd_current | caught in its own run: 5.29 uA at ff |
-| layout_ph_strap | vco_core | the PH strap of the drawn stage skips the PMOS channel | lvs | caught by signoff extract: every PH port lacks its PMOS drain |
+| pd_domain_powered | meadow_tally | header gate inverter fed from PD in place of PDB, so the switched domain stays powered under PD | pd_current | caught in CI: 5.29 uA at ff |
+| layout_ph_strap | vco_core | the PH strap of the drawn stage skips the PMOS channel | lvs | caught in CI (LVS) |
 
-The runs of the first three are scratch runs of the patched tree with `signoff sim` on 2026-12-21 (schematic);
-the last was `signoff extract signoff/vco_core.toml vco_core` on the patched layout. The model and logic slips are not
+The results are those of the CI run of section 5 (the benches on the schematic, with the extracted VCO core
+where it is held). The model and logic slips are not
 built yet (signoff/pending).
