@@ -272,7 +272,7 @@ C {lab_pin.sym} 1420 1920 0 0 {name=l156 lab=G}
 C {lab_pin.sym} 1460 1950 0 0 {name=l157 lab=SK}
 C {lab_pin.sym} 1460 1920 0 0 {name=l158 lab=VSS}
 C {sg13g2_pr/cap_cmim.sym} 1800 1920 0 0 {name=CA model=cap_cmim w=16.5e-6 l=16.5e-6 m=1 spiceprefix=X}
-T {switched at PHI1; swing = I0/(fs (CA + CB)), so f0 goes as (CA + CB)/CS} 1840 1810 0 0 0.2 0.2 {}
+T {switched at PHI1; swing = I0/(fs (CA + CB)), so f0 goes as (CA + CB)/CS; 16.5 um puts f0 near 5 MHz at tt with the drawn ring's wiring} 1840 1810 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1800 1890 0 0 {name=l159 lab=TA}
 C {lab_pin.sym} 1800 1950 0 0 {name=l160 lab=VSS}
 C {sg13g2_pr/cap_cmim.sym} 0 2240 0 0 {name=CB model=cap_cmim w=16.5e-6 l=16.5e-6 m=1 spiceprefix=X}

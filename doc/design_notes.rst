@@ -598,7 +598,7 @@ diagnosis only, and no figure of a row comes from it. Cycle counts start at the 
    bootstrap node X 1 ns after the CLK fall. Fix: the comb after each CLK rise is twice as dense (every 0.25 ns
    from 2.75 to 9.25 ns), so the steps over the start of phase 1 stay near 0.1 ns; a run that still stops is
    repeated once with trtol 7, and the DC runs' limit is 100 minutes, so that CI ends within its two hours. The
-   ten DC runs with the denser comb, CA and CB of 16.5 um and the extracted core
+   ten DC runs with the denser comb, CA and CB of 16.5 um, the schematic and the extracted VCO core
    (signoff sim dc_pos dc_neg, all at once on eight cores) all finished at the first attempt: 335 to 352 points
    and 1,511 to 1,558 Newton iterations a cycle, 50.7 to 52.1 CPU-min a run, against 290 to 295 points and 1,392
    to 1,451 iterations with the comb every 0.5 ns. Ten runs without a stop do not show that the cause is gone,

@@ -47,7 +47,6 @@ COMB = {"rise": ((2.75e-9, 9.25e-9, 0.25e-9),), "fall": ((2.75e-9, 9.25e-9, 0.5e
 # A run that ngspice stops with 'timestep too small' is simulated again from the start, once, with trtol 7 in
 # place of 14: a stop moves with any change of the step sequence (design notes 5.17, 5.20), and both runs count
 # in the printed cost.
-RETRY_COMB = COMB
 RETRY_XTRTOL = 7
 
 # PD falls at WAKE; the header then raises the switched rail and every standard cell powers up at once, so the
@@ -243,7 +242,7 @@ def main(argv):
         return 2
     shutil.copy(logic, folder / logic.name)
     seconds = 0.0
-    attempts = ((COMB, 14), (RETRY_COMB, RETRY_XTRTOL))
+    attempts = ((COMB, 14), (COMB, RETRY_XTRTOL))
     for attempt, (comb, xtrtol) in enumerate(attempts, start=1):
         path = folder / f"dc_{argv[1]}.sp"
         path.write_text(deck(run, header, netlist, comb, xtrtol))
