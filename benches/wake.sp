@@ -52,7 +52,8 @@ xclks    clks      clks_src vdd 0 sg13g2_buf_4
 vphi1e   phi1e_src 0     pulse(0 {vdd} 47.4n 200p 200p 20.8n 50n)
 xphi1e   phi1e     phi1e_src vdd 0 sg13g2_buf_4
 
-* phases of the swing reference, held low until the power control releases them 55 ns after PD falls
+* phases of the swing reference, held low for 55 ns after PD falls, as the power control holds them when PD falls
+* 5 ns before a CLK rise; this bench holds no power control
 vphi1    phi1_src  0     pulse(0 {vdd} 397.4n 200p 200p 21.2n 50n)
 xphi1    phi1      phi1_src vdd 0 sg13g2_buf_4
 vphi2    phi2_src  0     pulse(0 {vdd} 372.4n 200p 200p 21.4n 50n)

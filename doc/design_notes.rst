@@ -604,15 +604,15 @@ diagnosis only, and no figure of a row comes from it. Cycle counts start at the 
    to 1,451 iterations with the comb every 0.5 ns. Ten runs without a stop do not show that the cause is gone,
    which stays open.
 
-5.22 Offset of mismatch sample 2, open
-   Seen in the ten runs of 5.21: sample 2 reads -0.625 % at +half scale and -1.000 % at -half scale, on the
-   row's bound, where the typical runs and sample 1 read 0.000 to -0.375 %. The flash codes of sample 2 dwell
-   25 / 75 % on their two levels (50 / 50 % at tt), and its VCO counts spread from 1 to 8 (2 to 6 at tt), so the
-   second stage carries a residue about twice as large, and a count of 8 is reached. The cause is not known yet;
-   the suspects are the gain of the residue path against the flash's step (DAC2 against DAC1, and the VCO's
-   loop gain), which leaks the flash's error into the output, and a count that reaches its ceiling. The dwell and
-   count figures come from the codes of cycles 21 to 120 of the typical runs and of both samples, decoded with
-   scripts/recombine.py.
+5.22 Codes of mismatch sample 2
+   In the ten runs of 5.21 sample 2 reads -0.625 % at +half scale and -1.000 % at -half scale, on the row's bound,
+   where the typical runs at tt and sample 1 read 0.000 to -0.375 %. These figures do not show an offset: a run's
+   figure also holds the change of the integrator's state over its 100 cycles (README section 1), so a single run
+   is one draw from a spread that these runs do not measure. The flash codes of sample 2 dwell 25 / 75 % on their
+   two levels (50 / 50 % at tt), and its VCO counts spread from 1 to 8 (2 to 6 at tt), so its second stage carries
+   a residue about twice as large and reaches a count of 8, the top of CODE. Whether that costs accuracy has not
+   been traced. The dwell and count figures come from the codes of cycles 21 to 120 of the typical runs and of both
+   samples, decoded with scripts/recombine.py.
 
 6 Crossings
 ===========

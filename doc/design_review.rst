@@ -277,8 +277,9 @@ The plan revised after the first cut was reviewed once more by hand calculation 
        release count can start from a half-powered state.
      - serious
      - The power control block opens the clock gate only on an always-on power-good of the switched rail and
-       releases resets and isolation at the second gated clock (55 ns after PD falls); no clock pulse over 15 mV
-       reaches the switched domain before power-good. ISO also holds Ci shorted, in place of the logic's own count.
+       releases resets and isolation at the second gated clock rise (one to two CLK periods after PD falls, with
+       the phase of PD); no clock pulse over 15 mV reaches the switched domain before power-good. ISO also holds Ci
+       shorted, in place of the logic's own count.
      - power_ctl bench at the three corners, outside CI; the dc runs start from PD high through it. The wake bench
        and the PD-exit run do not hold the power control yet (review:pd_domain).
    * - 21

@@ -43,12 +43,13 @@ in signoff/pending with their reasons.
 | ota_cm_phase_margin (at least 60 deg, phi1 and phi2) | 90.1, 89.0 | 88.1, 75.7 | 91.1, 91.6 | ota | CI | met |
 | ota_offset (sigma at most 1 mV, 30 samples) | 0.613 mV | | | ota_offset | CI | met |
 | vco_linearity (at most 1 %) | 0.57 % | 5.28 % | 1.52 % | vco | R15, CI | met at tt, missed at ss and ff, pending |
-| wake (at most 1 us) | 0.862 us | 0.766 us | 0.971 us | wake | R15, CI | met (1.020 us at ff with CA and CB of 15 um, design notes 7.15) |
+| wake (at most 1 us) | 0.862 us | 0.766 us | 0.971 us | wake | R15, CI | met on the wake bench, which releases PHI1 and PHI2 55 ns after PD falls and holds no power control, so the power control's release (one to two CLK periods) is not in these figures; 1.020 us at ff with CA and CB of 15 um (design notes 7.15) |
 | bias_startup (at least 1 uA, 10 us and 1 ms ramps) | 11.07 uA | 11.08 uA | 10.08 uA | startup | R11 | met |
 | sndr, model_agreement, logic, flow rows | | | | | | not built, pending |
 
-A DC run averages integer codes over 100 cycles, so its error moves in steps of 0.0625 % of span; every run read
-the ideal +/-4.00 LSB or missed it by 0.02 LSB. The power row comes from the supply and reference pins of the
+A DC run averages 100 recombined codes, each of them odd, so its error moves in steps of 0.125 % of span. A run's
+figure also holds the change of the integrator's state over the 100 cycles, so runs that differ only in the instant
+PD falls can read several steps of 0.125 % apart. The power row comes from the supply and reference pins of the
 dc_pos run, where the logic and sampler are event driven; their kit cells drew 8 uW more than the event-driven
 block in a three-cycle run at tt (design notes 5.13), which the row does not hold.
 
@@ -72,7 +73,7 @@ Further figures of the same runs follow. They are printed by the benches but jud
 | Comparator offset sigma, comparators 0 and 6, ten seeds | 5.8 mV | | | flash | R4 |
 | Flash decision time at 12.5 mV overdrive | 0.573 ns | 1.028 ns | 0.420 ns | flash | R13 |
 | Power control alone: PD current from VDD, CLK running | 0.003 uA | 0.001 uA | 0.49 uA | power_ctl | R4 |
-| Power control alone: release after PD falls | 55.1 ns | 55.4 ns | 54.9 ns | power_ctl | R4 |
+| Power control alone: release after PD falls, with PD falling 5 ns before a CLK rise. ISO falls at the second gated CLK rise after PD falls, so the release takes one to two CLK periods with the phase of PD | 55.1 ns | 55.4 ns | 54.9 ns | power_ctl | R4 |
 
 The idle bench splits the PD current at ff_1v32_125c into the shares below (R13). Each share is the current that
 enters the block from VDD at the end of the run, summed over the device terminals on VDD; the rest is taken by
@@ -91,13 +92,12 @@ difference.
 
 With the drawn VCO core, CA and CB of 16.5 um and a comb every 0.25 ns after each CLK rise, all ten DC runs finish
 (run R16) and every row of the whole modulator that is built is met. Sample 2 of the mismatch runs reads -0.625 %
-at +half scale and -1.000 % at -half scale, an offset of about -0.8 % of span that no other run shows; the
-second sits on the row's bound. On its schematic the VCO core with its switched-capacitor swing reference met the
-loop-gain window at every corner (0.95 / 0.81 / 0.93), read 1.20 / 0.66 / 2.15 % of INL at tt / ss / ff and kept
-an f0 spread of -21 to +20 % (design notes 3.21 and 3.22). Drawn and extracted, its ring nodes carry 33 to 72 fF
-of wiring, which lowered f0 by 14 to 24 % (design notes 7.11, R14); CA and CB of 16.5 um bring f0 and the loop
-gain back at tt and ff, while at ss the frequency hardly follows them (design notes 7.15, R15). Section 5 gives
-the cost of the runs.
+at +half scale and -1.000 % at -half scale; the second sits on the row's bound. On its schematic the VCO core with
+its switched-capacitor swing reference met the loop-gain window at every corner (0.95 / 0.81 / 0.93), read 1.20 /
+0.66 / 2.15 % of INL at tt / ss / ff and kept an f0 spread of -21 to +20 % (design notes 3.21 and 3.22). Drawn
+and extracted, its ring nodes carry 33 to 72 fF of wiring, which lowered f0 by 14 to 24 % (design notes 7.11,
+R14); CA and CB of 16.5 um bring f0 and the loop gain back at tt and ff, while at ss the frequency hardly follows
+them (design notes 7.15, R15). Section 5 gives the cost of the runs.
 
 The block benches were also run once at seven crossings of process, supply, temperature and passives outside
 the locked corners (section 2, `make crossings`). There vco_linearity and wake miss at some crossings
