@@ -60,9 +60,9 @@ runs of the committed cells on this machine (2026-12-21, schematic).
    * - ``make power-ctl``
      - Current from VDD with PD high and CLK running: 0.003, 0.001 and 0.49 uA at tt, ss and ff (header 0.21 uA,
        always-on logic and clamps 0.30 uA at ff). After PD falls the switched rail reaches 90 % in 2.5 to 4.2 ns,
-       the release follows 55 ns later with PD falling 5 ns before a CLK rise (one to two CLK periods with the
-       phase of PD) and the first PHI1 at 109 to 112 ns. The ss run stops with 'timestep too small' at 592 ns,
-       after these figures; the tt figures come from an earlier version of the bench (VDD behind 1 Ohm, 800 ns).
+       the release follows 55 ns later with PD falling 5 ns before a CLK rise, and the first PHI1 at 109 to 112 ns.
+       The ss run stops with 'timestep too small' at 592 ns, after these figures; the tt figures come from an
+       earlier version of the bench (VDD behind 1 Ohm, 800 ns).
 
 3 Crossings
 ===========

@@ -43,7 +43,7 @@ in signoff/pending with their reasons.
 | ota_cm_phase_margin (at least 60 deg, phi1 and phi2) | 90.1, 89.0 | 88.1, 75.7 | 91.1, 91.6 | ota | CI | met |
 | ota_offset (sigma at most 1 mV, 30 samples) | 0.613 mV | | | ota_offset | CI | met |
 | vco_linearity (at most 1 %) | 0.57 % | 5.28 % | 1.52 % | vco | R15, CI | met at tt, missed at ss and ff, pending |
-| wake (at most 1 us) | 0.862 us | 0.766 us | 0.971 us | wake | R15, CI | met on the wake bench, which releases PHI1 and PHI2 55 ns after PD falls and holds no power control, so the power control's release (one to two CLK periods) is not in these figures; 1.020 us at ff with CA and CB of 15 um (design notes 7.15) |
+| wake (at most 1 us) | 0.862 us | 0.766 us | 0.971 us | wake | R15, CI | met on the wake bench, which releases PHI1 and PHI2 55 ns after PD falls and holds no power control, so the power control's release (further figures below) is not in these figures; 1.020 us at ff with CA and CB of 15 um (design notes 7.15) |
 | bias_startup (at least 1 uA, 10 us and 1 ms ramps) | 11.07 uA | 11.08 uA | 10.08 uA | startup | R11 | met |
 | sndr, model_agreement, logic, flow rows | | | | | | not built, pending |
 
