@@ -227,18 +227,20 @@ runs of the CI run with the comb every 0.5 ns, where five of the ten runs stoppe
 at the same place after 55 to 108 cycles (design notes 5.17, run R10), so such a stop can return with any change
 of the netlist.
 
-The CI run of this tree on a clean clone (commit 6bdb981, empty HOME, the two configurations side by side on
-eight cores) took 96.6 minutes and ended with SIGNOFF OPEN for both configurations: every built row of the
-modulator met or pending, every planted fault caught except startup_removed_bias_startup (section 6), and for the
-VCO core DRC 0, LVS match, extraction and its planted fault passed. Its ten DC runs read the figures of R16
-again, at 53.3 to 55.3 CPU-min and 83 to 84 minutes of wall time each (539.8 CPU-min in all); the CPU time of
-the whole run was not measured.
+The CI run of this tree on a clean clone (commit c95b32f, empty HOME, the two configurations side by side on
+eight cores, 2026-12-22) took 46.9 minutes and 349 CPU-min in all, and ended with SIGNOFF OPEN for both
+configurations: every built row of the modulator met or pending, every planted fault caught except
+startup_removed_bias_startup (section 6), and for the VCO core DRC 0, LVS match, extraction and its planted fault
+passed. Its ten DC runs read every figure of R16 again, with the same points and Newton iterations a cycle, at
+26.7 to 27.4 CPU-min (13.0 to 13.3 CPU-s a cycle) and 41 to 42 minutes of wall time each, 269.9 CPU-min in all.
+The CI run of 6bdb981 (2026-12-21) read the same figures at 53.3 to 55.3 CPU-min a run, so the CPU time of a run
+depends on the host that runs it.
 
 The runs named in this README are these.
 
 | Run | Command | What it covers |
 |---|---|---|
-| CI | `bash .ci/run` with CI=true and an empty HOME, in a fresh clone beside a copy of the shared folder, on this machine, 2026-12-21 | every row at its corners and samples |
+| CI | `bash .ci/run` with an empty HOME, in a fresh clone beside a copy of the shared folder, on this machine, 2026-12-22 (and 2026-12-21, with the same figures) | every row at its corners and samples |
 | R4 | `signoff sim signoff/meadow_tally.toml flash` (ten seeds at tt) and `power_ctl` at the three corners, and a deck of the seven comparators alone at ss for the decision time, during the comparator and power-control work, 2026-12-21 | comparator offset and decision, power control alone |
 | R5 | `signoff sim signoff/meadow_tally.toml ota`, `ota_offset`, `startup` and `integrator_wake` at the three corners with the final OTA and bias cells, 2026-12-21 | OTA and bias rows |
 | R9 | `signoff sim signoff/meadow_tally.toml vco` and `wake` at the three corners with the VCO core as committed, and scratch decks of the core at its operating point for the input capacitance and the PD current, on a machine running about eight simulations, 2026-12-21 | VCO and wake figures |
